@@ -2,8 +2,8 @@
 * instance so that each one draws its own mismatch. All bodies sit on vss.
 .subckt rarray vdda vss rd_top csense x v23 div_bot
 
-* R_D, 12 UNITS IN SERIES
-* 12 units against the 4 of R_b give R_d / R_b = 12 (234 kohm)
+* R_D, 11 UNITS IN SERIES
+* 11 units against one unit of R_b give R_d / R_b = 11 (215 kohm)
 XRD1 rd_top d1 vss rhigh w=2u l=28u b=0 ; one unit
 XRD2 d1 d2 vss rhigh w=2u l=28u b=0 ; one unit
 XRD3 d2 d3 vss rhigh w=2u l=28u b=0 ; one unit
@@ -14,8 +14,7 @@ XRD7 d6 d7 vss rhigh w=2u l=28u b=0 ; one unit
 XRD8 d7 d8 vss rhigh w=2u l=28u b=0 ; one unit
 XRD9 d8 d9 vss rhigh w=2u l=28u b=0 ; one unit
 XRD10 d9 d10 vss rhigh w=2u l=28u b=0 ; one unit
-XRD11 d10 d11 vss rhigh w=2u l=28u b=0 ; one unit
-XRD12 d11 csense vss rhigh w=2u l=28u b=0 ; one unit
+XRD11 d10 csense vss rhigh w=2u l=28u b=0 ; one unit
 
 * R_B, 2 SERIES BY 2 PARALLEL
 * one unit resistance (19.5 kohm), so I_b = VDD/3 over one unit

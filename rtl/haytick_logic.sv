@@ -13,7 +13,7 @@ module haytick_logic (
     output logic        done
 );
 
-    localparam logic [3:0]  RESET_LAST = 4'd15;
+    localparam logic [4:0]  RESET_LAST = 5'd19;
     localparam logic [11:0] CODE_FULL  = 12'hfff;
 
     logic request;     // toggles on an accepted start edge
@@ -21,7 +21,7 @@ module haytick_logic (
     logic converted;
     logic charging;
     logic stopping;
-    logic [3:0] reset_count;
+    logic [4:0] reset_count;
     logic [1:0] trip_sync;
 
     // START HANDSHAKE
@@ -51,7 +51,7 @@ module haytick_logic (
         end else begin
             trip_sync <= {trip_sync[0], trip & charging};
             if (!charging && !stopping) begin
-                reset_count <= reset_count + 4'd1;
+                reset_count <= reset_count + 5'd1;
                 if (reset_count == RESET_LAST)
                     charging <= 1'b1;
             end else if (charging && (trip_sync[1] || code == CODE_FULL)) begin

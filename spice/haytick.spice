@@ -5,9 +5,13 @@
 Xres vdda vss rd_top csense x v23 div_bot rarray
 Xdelay vdda vss chg_n rst_sw rd_top csense delay_gen
 Xcomp vdda vss run csense v23 vbn trip comparator
-Xbias vdda vss run v23 x div_bot vbp vbn bias
-Xvco vdda vss run vbp vbn ring vco
-Xout vdda vss run ring clk outbuf
+Xbias vdda vss bias_en v23 x div_bot vbp vbn bias
+Xvco vdda vss ring_en vbp vbn ph1 ph2 ph3 ph4 ph5 vco
+Xout vdda vss run ph1 ph2 ph3 ph4 ph5 clk ring_en outbuf
+
+* BIAS ENABLE
+* The bias and the ring current stay on until the gate latch has stopped the ring.
+Xbias_en bias_en run ring_en vdda vss sg13g2_or2_1
 
 * LOGIC INPUT BUFFERS
 Xin_start start_b start vddd vss sg13g2_buf_1
@@ -32,8 +36,8 @@ Afromlog [d_run d_rst_sw d_chg_n d_code11 d_code10 d_code9 d_code8 d_code7 d_cod
 +  a_code5 a_code4 a_code3 a_code2 a_code1 a_code0 a_done] from_logic
 
 * LOGIC OUTPUT BUFFERS
-* run fans out to five enables and every ring reset gate
-Xout_run run a_run vddd vss sg13g2_buf_4
+* run fans out to the comparator, the gate latch and the bias enable
+Xout_run run a_run vddd vss sg13g2_buf_2
 Xout_rsw rst_sw a_rst_sw vddd vss sg13g2_buf_2
 Xout_chg chg_n a_chg_n vddd vss sg13g2_buf_2
 Xout_done done a_done vddd vss sg13g2_buf_1
@@ -52,7 +56,7 @@ Xout_c0 code0 a_code0 vddd vss sg13g2_buf_1
 
 * WIRE ESTIMATES
 Cw_cs csense vss 20f
-Cw_run run vss 12f
+Cw_run run vss 8f
 Cw_clk clk vss 4f
 Cw_trip trip vss 3f
 Cw_chg chg_n vss 4f

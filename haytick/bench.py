@@ -114,6 +114,61 @@ def startup(waves):
     return out
 
 
+def pulse_widths(time, clock, level, start, stop):
+    """Shortest clock period, high time and low time between start and stop."""
+    rises = measure.crossings(time, clock, level, "rise")
+    falls = measure.crossings(time, clock, level, "fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    falls = falls[(falls > start) & (falls < stop)]
+    if rises.size < 3 or falls.size < 3:
+        raise BenchError("the clock gave fewer than three pulses")
+    highs = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
+    lows = [rise - fall for fall in falls for rise in rises[rises > fall][:1]]
+    return {
+        "min_period_ns": float(np.diff(rises).min()) * 1e9,
+        "min_high_ns": float(min(highs)) * 1e9,
+        "min_low_ns": float(min(lows)) * 1e9,
+    }
+
+
+def powerup(waves):
+    """A conversion from a supply ramped up from 0 V, and any clock before its start."""
+    time = waves["time"]
+    half = float(vector(waves, "vdda")[-1]) / 2
+    started = measure.first_crossing(time, vector(waves, "start"), half, "rise")
+    finished = measure.first_crossing(time, vector(waves, "done"), half, "rise", after=started)
+    clock = vector(waves, CLOCK)
+    out = {
+        "code": measure.bus_value(time, [vector(waves, bit) for bit in CODE_BITS], finished, half),
+        "tconv_ns": (finished - started) * 1e9,
+        "edges_before_start": measure.count_edges(time, clock, half, time[0], started),
+    }
+    out.update(pulse_widths(time, clock, half, started, finished))
+    return out
+
+
+def back_to_back(waves):
+    """Two conversions, the second started about 20 ns after the first done."""
+    time = waves["time"]
+    half = float(vector(waves, "vdda")[-1]) / 2
+    start = vector(waves, "start")
+    done = vector(waves, "done")
+    bits = [vector(waves, bit) for bit in CODE_BITS]
+    first_start = measure.first_crossing(time, start, half, "rise")
+    first_done = measure.first_crossing(time, done, half, "rise", after=first_start)
+    second_start = measure.first_crossing(time, start, half, "rise", after=first_done)
+    second_done = measure.first_crossing(time, done, half, "rise", after=second_start)
+    out = {
+        "code_first": measure.bus_value(time, bits, first_done, half),
+        "code_second": measure.bus_value(time, bits, second_done, half),
+        "tconv_first_ns": (first_done - first_start) * 1e9,
+        "tconv_second_ns": (second_done - second_start) * 1e9,
+        "gap_ns": (second_start - first_done) * 1e9,
+    }
+    out.update(pulse_widths(time, vector(waves, CLOCK), half, first_start, second_done))
+    return out
+
+
 def span_percent(codes, centre):
     if codes[centre] <= 0:
         raise BenchError("the centre code is not positive")
@@ -165,6 +220,10 @@ def figures(bench, folder):
         return step_figures(folder, "temp", ["m20", "27", "85"], "27", "c")
     if bench == "startup":
         return startup(rawfile.read(Path(folder) / "startup.raw"))
+    if bench == "powerup":
+        return powerup(rawfile.read(Path(folder) / "powerup.raw"))
+    if bench == "back_to_back":
+        return back_to_back(rawfile.read(Path(folder) / "back_to_back.raw"))
     raise BenchError(f"unknown bench {bench!r}")
 
 

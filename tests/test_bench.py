@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from cases import synthetic
@@ -73,3 +74,28 @@ def test_temperature_span_in_both_orders(tmp_path, codes):
     figures = bench.figures("temperature", tmp_path)
     assert figures["code_change_pct"] == pytest.approx(100 * 8 / 118)
     assert figures["code_27c"] == 118
+
+
+def test_pulse_widths_of_an_uneven_clock():
+    time = np.linspace(0, 100e-9, 200001)
+    clock = synthetic.square(time, 4e-9, 10e-9, duty=0.4)
+    widths = bench.pulse_widths(time, clock, 0.6, 5e-9, 90e-9)
+    assert widths["min_period_ns"] == pytest.approx(4.0, abs=0.01)
+    assert widths["min_high_ns"] == pytest.approx(1.6, abs=0.01)
+    assert widths["min_low_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_pulse_widths_catch_a_runt():
+    time = np.linspace(0, 100e-9, 200001)
+    clock = synthetic.square(time, 4e-9, 10e-9)
+    runt = (time > 32.5e-9) & (time < 32.8e-9)
+    clock[runt] = 1.2
+    widths = bench.pulse_widths(time, clock, 0.6, 5e-9, 90e-9)
+    assert widths["min_high_ns"] < 0.4
+    assert widths["min_period_ns"] < 2.0
+
+
+def test_pulse_widths_need_a_clock():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(bench.BenchError):
+        bench.pulse_widths(time, np.zeros_like(time), 0.6, 0, 100e-9)

@@ -30,9 +30,9 @@ test: pytest signoff
 # Block benches, outside the sign-off rows: make blocks CORNER=slow
 CORNER ?= typ
 blocks:
-	signoff sim blocks/vco.toml vco_period --corner $(CORNER)
-	signoff sim blocks/comp.toml comp_ramps --corner $(CORNER)
-	signoff sim blocks/bias.toml bias_dc --corner $(CORNER)
+	signoff sim benches/blocks/vco.toml vco_period --corner $(CORNER)
+	signoff sim benches/blocks/comp.toml comp_ramps --corner $(CORNER)
+	signoff sim benches/blocks/bias.toml bias_dc --corner $(CORNER)
 
 layout model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2

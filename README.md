@@ -96,6 +96,6 @@ CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive n
 | `benches/` | the converter benches of the sign-off rows; `benches/blocks/` holds the block benches |
 | `haytick/` | raw-file reader, waveform measurements, bench figures, the sweep runner and `make typ` |
 | `signoff/` | the configuration, the locked limits copied from the project lock, and the pending list |
-| `blocks/` | configurations that run the block benches through `signoff sim` |
+| `benches/blocks/` | block benches, with the configurations that run them through `signoff sim` |
 | `doc/` | design review table and design notes |
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they write |

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each failure met while the first cut was built, with its cause and fix, and the figures of the runs that the design review asked for. Every figure names its run. Block runs use the configurations in `blocks/` through `signoff sim`; converter runs use `signoff/haytick.toml`. All are on the schematic.
+These notes keep each failure met while the first cut was built, with its cause and fix, and the figures of the runs that the design review asked for. Every figure names its run. Block runs use the configurations in `benches/blocks/` through `signoff sim`; converter runs use `signoff/haytick.toml`. All are on the schematic.
 
 ## Logic and simulation
 
@@ -13,7 +13,7 @@ These notes keep each failure met while the first cut was built, with its cause 
 
 ## VCO
 
-Each stage is eight P units and eight N units (4 I_b) into a 4u/2u switch pair, a 45 fF cap_cmim (C_L) and a restoring inverter. The figure of merit is k = T I / (C_L VDD), which is 5 for an ideal stage. We did not reach the target of 1% over supply and 1.5% over temperature. The figures below are from `signoff sim blocks/vco.toml vco_period` with one rhigh unit setting I_b at every corner.
+Each stage is eight P units and eight N units (4 I_b) into a 4u/2u switch pair, a 45 fF cap_cmim (C_L) and a restoring inverter. The figure of merit is k = T I / (C_L VDD), which is 5 for an ideal stage. We did not reach the target of 1% over supply and 1.5% over temperature. The figures below are from `signoff sim benches/blocks/vco.toml vco_period` with one rhigh unit setting I_b at every corner.
 
 | Corner | k at 1.08 / 1.2 / 1.32 V | Over supply | Over -20 / 27 / 85 C | f at the corner (MHz) |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Each stage is eight P units and eight N units (4 I_b) into a 4u/2u switch pair, 
 
 ## Bias
 
-The first bias used a five-transistor OTA with a self-cascoded NMOS pair and a 16u/6u load to reach the gain of DR19. Its loop crossed at 2 MHz, and the bias took 353, 425 and 369 ns to settle within 1% at typ, slow and fast (`signoff sim blocks/bias.toml bias_start`), against 40 to 100 ns before the charge phase. Intermediate failures on the way:
+The first bias used a five-transistor OTA with a self-cascoded NMOS pair and a 16u/6u load to reach the gain of DR19. Its loop crossed at 2 MHz, and the bias took 353, 425 and 369 ns to settle within 1% at typ, slow and fast (`signoff sim benches/blocks/bias.toml bias_start`), against 40 to 100 ns before the charge phase. Intermediate failures on the way:
 - A plain lv NMOS pair gives an Early voltage of 2 to 9 V, so the gain is 10 to 28.
 - Source switches in the boost branches kicked the pass gate by 60 mV.
 - Leakage of an off NMOS switch at 85 C put 1 mV of offset on the pass gate.
@@ -68,7 +68,7 @@ The bias of record has a symmetrical OTA with short mirrors and an NMOS output m
 - The loop rang after the boost until the pass-gate capacitor was raised to 0.38 pF.
 - Leakage of the off switches at fast and 85 C put x 1.8 mV high. Dummy off switches on the output mirror cancel it.
 
-| Bench (`blocks/bias.toml`) | typ | slow | fast |
+| Bench (`benches/blocks/bias.toml`) | typ | slow | fast |
 |---|---|---|---|
 | phase margin, `bias_loop` (deg) | 62.3 | 61.3 | 66.8 |
 | time to 1%, `bias_start` (ns) | 39.7 | 45.6 | 38.7 |
@@ -80,7 +80,7 @@ The loop bench does not use Tian's method. The OTA input, the pass cascode and t
 
 ## Comparator and delay generator
 
-The delay generator has a 4u/0.13u PMOS charge switch (638 ohm at slow) and a 2u/0.13u NMOS reset switch (402 ohm at slow, 3.2 nA of leakage at fast). The comparator has a 8u/2u NMOS pair on a 2-unit tail, a P-unit mirror, a second stage that copies the mirror output device with a one-unit sink, and a low-threshold inverter with a weak keeper. Its systematic offset is 1.1 to 1.4 mV, and the trip edge at the kit buffer output is 74 ps on the 10 pF ramp at slow. Runs: `signoff sim blocks/comp.toml comp_ramps` and `comp_static` at typ, slow and fast.
+The delay generator has a 4u/0.13u PMOS charge switch (638 ohm at slow) and a 2u/0.13u NMOS reset switch (402 ohm at slow, 3.2 nA of leakage at fast). The comparator has a 8u/2u NMOS pair on a 2-unit tail, a P-unit mirror, a second stage that copies the mirror output device with a one-unit sink, and a low-threshold inverter with a weak keeper. Its systematic offset is 1.1 to 1.4 mV, and the trip edge at the kit buffer output is 74 ps on the 10 pF ramp at slow. Runs: `signoff sim benches/blocks/comp.toml comp_ramps` and `comp_static` at typ, slow and fast.
 
 The delay residual after an a + b/slope fit over eight ramps from 1 to 10 pF is 0.76 ns at typ, 0.94 ns at slow and 0.51 ns at fast, over the 0.5 ns budget. An a + b/slope + c/sqrt(slope) fit leaves under 0.08 ns at all three corners, because the stage node integrates the current difference. The model is to interpolate the eight-ramp table, which carries this curvature. Attempts on the way:
 1. A long-L load with a plain inverter left the pair in triode, with -16 mV of offset and a 1.53 ns residual.
@@ -97,11 +97,11 @@ Each run below was made once, outside CI, on the schematic.
 | DR1, DR17 | `signoff run signoff/haytick.toml`, startup bench: bias within 1% of settled, after start (ns) | 61.6 | 67.2 | 53.1 |
 | | first VCO edge after start (ns) | 13.7 | 21.1 | 9.8 |
 | | charge phase begins after start (ns) | 79.2 | 153.0 | 46.3 |
-| DR2, DR16 | `signoff sim blocks/vco.toml vco_period`, k over 1.08 / 1.2 / 1.32 V | 7.55 / 6.45 / 5.71 | 9.13 / 7.64 / 6.58 | 6.77 / 5.87 / 5.27 |
+| DR2, DR16 | `signoff sim benches/blocks/vco.toml vco_period`, k over 1.08 / 1.2 / 1.32 V | 7.55 / 6.45 / 5.71 | 9.13 / 7.64 / 6.58 | 6.77 / 5.87 / 5.27 |
 | | k over -20 / 27 / 85 C | 6.50 / 6.45 / 6.48 | 9.13 / 8.95 / 8.82 | 5.05 / 5.11 / 5.27 |
 | DR3, DR4 | `signoff sim signoff/haytick.toml sensitivity --corner slow`: codes/pF | | 43 | |
 | | `signoff run signoff/haytick.toml`, conversion time at 2 pF (ns) | 666 | 973 | 435 |
 | | VCO frequency at the corner (MHz) | 231 | 117 | 431 |
-| DR18 | `signoff sim blocks/bias.toml bias_loop`: phase margin (deg), mirror pole included | 62.3 | 61.3 | 66.8 |
+| DR18 | `signoff sim benches/blocks/bias.toml bias_loop`: phase margin (deg), mirror pole included | 62.3 | 61.3 | 66.8 |
 
 The start-up row fails at fast. The slow code, the slow sensitivity, the supply row (22 to 34%) and the temperature row (5.2% at slow, 4.2% at fast) fail through the VCO.

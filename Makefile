@@ -2,6 +2,9 @@ PYTHON ?= python3
 CSENSE ?= 2p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/haytick_logic.vvp
+GDS := build/layout/rarray.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 .PHONY: all rtl typ corners test pytest signoff blocks layout model datasheet clean
 
@@ -13,16 +16,16 @@ $(VVP): rtl/haytick_logic.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-typ: rtl
+typ: rtl layout
 	$(PYTHON) -m haytick.typ $(CSENSE)
 
-corners: rtl
+corners: rtl layout
 	signoff run signoff/haytick.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
@@ -34,7 +37,13 @@ blocks:
 	signoff sim benches/blocks/comp.toml comp_ramps --corner $(CORNER)
 	signoff sim benches/blocks/bias.toml bias_dc --corner $(CORNER)
 
-layout model datasheet:
+# The core cells and their pictures in doc/
+layout: $(GDS)
+
+$(GDS): layout/core.py
+	klayout -zz -r layout/core.py
+
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:

@@ -35,12 +35,4 @@ XRT7 u3 u4 vss rhigh w=2u l=28u b=0 ; one unit
 XRT8 u4 u5 vss rhigh w=2u l=28u b=0 ; one unit
 XRT9 u5 div_bot vss rhigh w=2u l=28u b=0 ; one unit
 
-* WIRE ESTIMATES
-* routing across the common-centroid group, about 0.1 fF/um
-Cw_rd rd_top vss 4f
-Cw_cs csense vss 6f
-Cw_x x vss 4f
-Cw_v23 v23 vss 5f
-Cw_db div_bot vss 3f
-
 .ends rarray

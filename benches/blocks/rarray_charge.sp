@@ -3,6 +3,7 @@ rarray charge time through R_d into 2 pF
 * SUPPLY AND ARRAY
 Vdd vdda 0 {vdd}
 Xra vdda 0 rd_top csense x v23 div_bot rarray
+* The bias loop holds x at the tap in the converter.
 Vx x 0 {2*vdd/3}
 Vdiv div_bot 0 0
 Cs csense 0 2p

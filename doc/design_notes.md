@@ -105,3 +105,20 @@ Each run below was made once, outside CI, on the schematic.
 | DR18 | `signoff sim benches/blocks/bias.toml bias_loop`: phase margin (deg), mirror pole included | 62.3 | 61.3 | 66.8 |
 
 The start-up row fails at fast. The slow code, the slow sensitivity, the supply row (22 to 34%) and the temperature row (5.2% at slow, 4.2% at fast) fail through the VCO.
+
+## Crossings and skewed corners
+
+We ran each block's shortest bench once at the crossings that the specification's ranges allow, with corners added to the block configurations in `benches/blocks/`. These runs are outside CI. Passives are typical unless named.
+
+| Corner | process, VDD, temp | bias_loop margin (deg) | bias_dc x - v23 (mV) | vbn / vbp copy | comp_ramps residual (ns) | delay 1 / 10 pF (ns) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.08 V, -20 C | 62.0 | -0.19 | 0.997 | 0.78 | 13.9 / 30.1 |
+| ff_hot_low | ff, 1.08 V, 85 C | 70.2 | 0.35 | 1.007 | 0.70 | 13.5 / 35.7 |
+| ss_bcs | ss, 1.08 V, -20 C, bcs | 65.0 | -0.09 | 0.991 | 0.39 | 12.7 / 31.6 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 64.1 | -0.14 | 1.020 | 0.93 | 12.0 / 22.2 |
+| sf | sf, 1.2 V, 27 C | 63.0 | -0.34 | 1.011 | | |
+| fs | fs, 1.2 V, 27 C | 61.5 | -0.25 | 1.009 | | |
+
+Runs: `signoff sim benches/blocks/bias.toml bias_loop --corner C`, `... bias_dc --corner C` and `signoff sim benches/blocks/comp.toml comp_ramps --corner C`. Both blocks work at every crossing. The bias loop keeps 60 degrees everywhere. The comparator's residual after an a + b/slope fit is over the 0.5 ns budget at three crossings, as it is at typ and slow, so the model interpolates the eight-ramp table instead (R2-1).
+
+The vbn branch copies vbp through two P units whose drains sit at vbn, not at vbp, so its current is 0.9% low to 2.0% high of the vbp branch across the crossings. The N ramp current of the ring follows that error while the P ramp current does not. This is a fixed error at each corner, and its change over supply is what reaches the supply row.

@@ -2,23 +2,21 @@
 
 Haytick is a reference-free capacitance-to-digital converter IP for IHP SG13G2. It reads a 1 to 10 pF pressure or humidity sensor for an energy-harvesting sensor node and aims at 2 pF in 1 us or less. There is no voltage or current reference on the chip. An rhigh RC charges the sensor to two thirds of VDD while a current-starved ring VCO, biased at VDD/3 over a matched rhigh resistor, clocks a 12-bit counter, so VDD and the sheet resistance cancel to first order and the code follows C_sense over a cap_cmim unit.
 
-    code = f_vco t_charge = (m / k) (R_d / R_b) ((C_s + C_p) / C_L) u ln(1/u),   u = 1/3
+    code = f_clk t_charge = (m / k) (R_d / R_b) ((C_s + C_p) / C_L) u ln(1/u),   u = 1/3
 
-Here m = 4 is the VCO's current over I_b, k = T I / (C_L VDD) is 5 for an ideal ring of five stages, and R_d / R_b = 12.
-
-This is a schematic first cut. Every analog block is transistors, the logic runs from its RTL in ngspice, and no block is drawn yet.
+Here m is the ring stage current over I_b, k = T_clk I / (C_L VDD) is 1 for an ideal stage that ramps C_L to mid-supply in each half clock period, and R_d / R_b = 11. The ring runs at a fifth of the counter clock. Its ten ramps per period are each about 2 ns at typ, and the output buffer combines the five restored phases into one clock with five rising edges per ring period.
 
 ## Block diagram
 
-    start, rst_n                 rarray: R_d 12 units, R_b 4 units, divider 3 over 6 units
+    start, rst_n                 rarray: R_d 11 units, R_b 4 units, divider 3 over 6 units
         |                          | rd_top, csense        | vdda, x         | v23      | div_bot
         v                          v                       v                 v          v
     +---------+ chg_n, rst_sw  +-----------+  csense  +------------+  v23  +---------------------+
     |  logic  |--------------->| delay_gen |--------->| comparator |<------| bias: OTA, pass,    |
     | control |                +-----------+          +-----+------+  vbn  | replica, vbp, vbn   |
     | counter |<----------------- trip -------------------+  <----------- |                     |
-    |         |<-- clk -- outbuf <-- vco (5 starved stages) <-- vbp, vbn --+                     |
-    +----+----+        run enables bias, divider footer, comparator, vco and outbuf
+    |         |<-- clk -- outbuf <-- ph1..ph5 -- vco (5 stages) <-- vbp, vbn --+                  |
+    +----+----+        run enables comparator and outbuf; run or ring_en enables bias and vco
          v code[11:0], done
 
 | Port | Direction | Function |
@@ -30,7 +28,7 @@ This is a schematic first cut. Every analog block is transistors, the logic runs
 | code[11:0] | output | result, valid while done is high |
 | done | output | set when a code is latched, cleared by the next start |
 
-A start edge sets run. The bias, divider, comparator and VCO power up, and the VCO clocks the logic through 16 reset cycles while the reset switch holds csense at vss. The charge phase then counts VCO cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. The counter saturates at 4095.
+A start edge sets run. The bias, divider, comparator and ring power up, and the combined clock drives the logic through 20 reset cycles while the reset switch holds csense at vss. The charge phase then counts clock cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. outbuf gates the clock with a latch that is open only while the combined clock is low, and its latched enable (ring_en) resets the ring. The bias and ring current stay on while run or ring_en is high, so the ring always delivers the low phase that stops it. The counter saturates at 4095.
 
 ## Results
 

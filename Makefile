@@ -2,7 +2,7 @@ PYTHON ?= python3
 CSENSE ?= 2p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/haytick_logic.vvp
-GDS := build/layout/rarray.gds
+GDS := build/layout/rarray.gds build/layout/bias.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -33,14 +33,14 @@ test: pytest signoff
 # Block benches, outside the sign-off rows: make blocks CORNER=slow
 CORNER ?= typ
 blocks:
-	signoff sim benches/blocks/vco.toml vco_period --corner $(CORNER)
+	signoff sim benches/blocks/vco.toml vco_supply --corner $(CORNER)
 	signoff sim benches/blocks/comp.toml comp_ramps --corner $(CORNER)
 	signoff sim benches/blocks/bias.toml bias_dc --corner $(CORNER)
 
 # The core cells and their pictures in doc/
 layout: $(GDS)
 
-$(GDS): layout/core.py
+$(GDS) &: layout/core.py spice/bias.spice
 	klayout -zz -r layout/core.py
 
 model datasheet:

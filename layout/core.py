@@ -1,4 +1,6 @@
 import os
+import re
+from collections import Counter, namedtuple
 
 import klayout.db as db
 import klayout.lay as lay
@@ -9,6 +11,9 @@ OUT = "build/layout"
 IMAGES = "doc"
 
 METAL1, METAL2, VIA1 = (8, 0), (10, 0), (19, 0)
+METAL3, VIA2 = (30, 0), (29, 0)
+METAL5, TOPMETAL1 = (67, 0), (126, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
 VIA = 0.19
 TRACK = 0.3   # Metal2 track width, 0.055 um around Via1
@@ -17,9 +22,9 @@ GAP = 0.3     # end to end on one track
 
 
 # SHARED
-def place(cell, device, params, x, y):
+def place(cell, device, params, x, y, mirror=False):
     variant = cell.layout().create_cell(device, KIT, params)
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(0, mirror, x, y)))
     return variant
 
 
@@ -36,6 +41,10 @@ def wire(cell, layer, x1, y1, x2, y2, width):
 
 def via1(cell, x, y):
     box(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def via2(cell, x, y):
+    box(cell, VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def label(cell, layer, text, x, y):
@@ -169,8 +178,289 @@ def rarray(layout):
     return cell
 
 
+# BIAS
+# Rows from the bottom. A token is a device of the schematic, a range of devices (XMbr1-7), the
+# parts of one device (XMfoot*5) or a dummy, sized as its nearest device (-) or as a named one
+# (-XMnb). A device named in k places is drawn as k parallel parts. A bar is a substrate or
+# well tap, and each transistor row also ends in one. Caps joined by + are stacked on one vss
+# plate. A row that starts with ^ is flipped and sends its leads up.
+BIAS_ROWS = [
+    "^ XMd1-8 XMtg*2 | XMbr1-7",
+    "XMbc*7 XMbn1-6 | XMbqs_n XMbns_n XMgbs XMgboff XMbxoff XMfoot*5 XMie_n",
+    "XMbq1-7 XMbk1-6 | XMbq8-14 XMbqs_p*2 XMbns_p*2 XMbqoff",
+    "^ - XMpass XMrep XMpc XMrc XMrc XMpc XMrep XMpass - | - XMn1 XMn2 - XMvbnoff XMrcoff XMri_n"
+    " XMna_n1 XMna_n2 XMpi_n",
+    "^ XMt0 XMt1 | - XM1 XM2 XM2 XM1 - XMtgd*2 XMgbsd -XMnb XMnb XMno - | XMgoff XMtoff XMpd_n XMpdb_n"
+    " XMgcoff XMgi_n XMga_n1 XMga_n2 XMgp_n",
+    "- XMq1 XMk1 XMk2 XMq2 - XMbxp -XMpac XMpac XMpa XMpb XMpbc - XMgbpd XMgbp | XMvbpoff XMie_p XMtsw"
+    " XMrsw XMri_p XMna_p1 XMna_p2 XMpi_p XMpd_p XMpdb_p | XMgsw XMgi_p XMga_p1 XMga_p2 XMgp_p XMdsw*2",
+    "XRt1-3 XRrc XRgc XRd1-5 XCrc+XCc+XCgc",
+]
+SCHEMATIC = "spice/bias.spice"
+BIAS_PORTS = ["vdda", "vss", "en", "v23", "x", "div_bot", "vbp", "vbn"]
+RAIL = {"n": "vss", "p": "vdda"}
+LOOP = ["pa", "pb", "nb", "x", "tail", "sp", "sr"]   # nets of the OTA loop, kept short
+FAR_GATES = ["XM1", "XM2"]   # keeps the input lead away from the mirror node of its own device
+
+LEAD = 0.21         # Metal1 lead, Via1 plus 0.01 each side
+THIN_LEAD = 0.16    # loop nets, widened to LEAD at the via
+NARROW = 0.2        # loop tracks and columns, the via enclosed by 5 nm at the sides
+SPACING = 0.34      # between transistors, so that their pSD merges
+SHORT = 0.5         # shorter gates are contacted on the far side, clear of the source and drain
+MARGIN = 0.6        # row edge to the nearest track
+CAP_GAP = 2.0       # TopMetal1 plates 1.64 apart
+STACK_PITCH = 0.8
+WELL = 1.3          # the nBuLay that the deck grows 1 um inside the NWell covers the ntap's own
+
+# An element spans depth below its base line and height above it. A pin (dx, dy, net, up) is led
+# up or down to the channel on that side, and no column crosses a solid element.
+Element = namedtuple("Element", "width margin height depth pins draw solid")
+
+
+def read_schematic(path):
+    devices = {}
+    for line in open(path):
+        fields = re.split(r"[$;]", line)[0].split()
+        if fields and fields[0].startswith("X"):
+            nets = [field for field in fields[1:] if "=" not in field]
+            params = dict(field.split("=") for field in fields if "=" in field)
+            sizes = {key: float(value.rstrip("u")) for key, value in params.items()}
+            devices[fields[0]] = (nets[-1], nets[:-1], sizes)
+    return devices
+
+
+def expand(token):
+    span = re.fullmatch(r"(\D+)(\d+)-(\d+)", token)
+    if span:
+        return [f"{span[1]}{n}" for n in range(int(span[2]), int(span[3]) + 1)]
+    name, _, count = token.partition("*")
+    return [name] * int(count or 1)
+
+
+def transistor(kind, nets, w, l, far=False):
+    drain, gate, source = nets[:3]
+    width = l + 0.68
+    centre = 0.34 + l / 2
+    dummy = drain == gate == source
+    far = far or l < SHORT
+    edge = w if far else 0.0
+    out = 1 if far else -1
+
+    def draw(cell, x, y, s):
+        place(cell, f"{kind}mos", {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": 1}, x, y, s < 0)
+        pad = max(l, 0.3) / 2
+        base, step = y + s * edge, s * out
+        box(cell, GATPOLY, x + centre - pad, base + step * 0.18, x + centre + pad, base + step * 0.48)
+        box(cell, CONT, x + centre - 0.08, base + step * 0.25, x + centre + 0.08, base + step * 0.41)
+        if dummy:
+            box(cell, METAL1, x + 0.07, base - step * 0.1, x + 0.23, base + step * 0.46)
+            box(cell, METAL1, x + 0.07, base + step * 0.2, x + centre + LEAD / 2, base + step * 0.46)
+
+    pins = [(0.15, 0, source, False), (width - 0.15, 0, drain, False)]
+    if not dummy:
+        pins.append((centre, edge + out * 0.2, gate, far))
+    return Element(width, SPACING / 2, w + (0.48 if far else 0), 0 if far else 0.48, pins, draw, False)
+
+
+def tap(kind):
+    def draw(cell, x, y, s):
+        place(cell, "ptap1" if kind == "n" else "ntap1", {"w": "1u", "l": "1u"}, x, y, s < 0)
+
+    return Element(1.0, 0.5, 1.24, 0, [(0.5, 0.03, RAIL[kind], False)], draw, False)
+
+
+def resistor(low, high, w, l):
+    def draw(cell, x, y, s):
+        place(cell, "rhigh", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, x + 0.2, y + s * 0.41, s < 0)
+
+    pins = [(0.2 + w / 2, 0, low, False), (0.2 + w / 2, l + 0.82, high, True)]
+    return Element(w + 0.4, 0.3, l + 1.02, 0, pins, draw, False)
+
+
+def capacitors(caps):
+    # Plates right-aligned, each top plate led out by a TopMetal1 tongue to its own stack,
+    # the stacks stepped so that every lead drops past the lower ones.
+    largest = max(w for _, w, _ in caps)
+    plate = largest + 1.2
+    pins = [(0.6, 0, "vss", False)]
+    plates, top = [], 0.6
+    for number, (net, w, l) in enumerate(caps):
+        stack = plate + 0.95 + STACK_PITCH * number
+        plates.append((0.6 + largest - w, top, w, l, stack))
+        pins.append((stack, top + l / 2 - 0.31, net, False))
+        top += l + CAP_GAP
+    height = top - CAP_GAP + 0.6
+
+    def draw(cell, x, y, s):
+        box(cell, METAL5, x, y, x + plate, y + s * height)
+        place(cell, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5"}, x + 0.6, y + s * 0.31)
+        for left, bottom, w, l, stack in plates:
+            place(cell, "cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x + left, y + s * bottom, s < 0)
+            middle = y + s * (bottom + l / 2)
+            box(cell, TOPMETAL1, x + plate - 2.6, middle - 0.82, x + stack + 0.82, middle + 0.82)
+            place(cell, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, x + stack, middle)
+
+    return Element(plates[-1][4] + 0.82, 0.6, height, 0, pins, draw, True)
+
+
+def bias_row(plan, devices, parts):
+    flip = plan[:1] == ["^"]
+    plan = plan[flip:]
+    mos = {devices[name][0][-4] for name in plan if devices.get(name, ("rhigh",))[0].endswith("mos")}
+    kind = mos.pop() if len(mos) == 1 else None
+    elements, sides = [], {}
+    for index, name in enumerate(["|"] + plan + ["|"] if kind else plan):
+        if name == "|":
+            elements.append(tap(kind))
+        elif name[0] == "-":
+            real = [other for other in range(len(plan)) if plan[other][0] not in "-|"]
+            name = name[1:] or plan[min(real, key=lambda other: (abs(other - index + 1), other))]
+            w, l = devices[name][2]["w"] / parts[name], devices[name][2]["l"]
+            elements.append(transistor(kind, [RAIL[kind]] * 3, w, l))
+        elif "+" in name:
+            caps = [devices[cap] for cap in name.split("+")]
+            elements.append(capacitors([(nets[0], params["w"], params["l"]) for _, nets, params in caps]))
+        else:
+            model, nets, params = devices[name]
+            if model == "rhigh":
+                high, low = nets[:2]
+                if sides.get(high) is False or sides.get(low):
+                    high, low = low, high
+                sides.update({high: True, low: False})
+                elements.append(resistor(low, high, params["w"], params["l"]))
+            else:
+                far = name in FAR_GATES
+                elements.append(transistor(kind, nets, params["w"] / parts[name], params["l"], far))
+
+    placed, x = [], 0.0
+    for element in elements:
+        if placed:
+            x += placed[-1][1].margin + element.margin
+        placed.append((x, element))
+        x += element.width
+    above, below = max(element.height for element in elements), max(element.depth for element in elements)
+    return kind, flip, placed, (above, below) if flip else (below, above)
+
+
+def bias(layout):
+    cell = layout.create_cell("bias")
+    devices = read_schematic(SCHEMATIC)
+    plans = [[name for token in line.split() for name in expand(token)] for line in BIAS_ROWS]
+    parts = Counter(name for plan in plans for name in plan)
+    drawn = {part for name in parts if name[0] not in "-|^" for part in name.split("+")}
+    if drawn != set(devices):
+        raise ValueError(f"placement and schematic differ: {sorted(drawn ^ set(devices))}")
+    rows = [bias_row(plan, devices, parts) for plan in plans]
+
+    # pins by half channel: channel c takes the up leads of row c - 1 in half 2c and the down
+    # leads of row c in half 2c + 1, and each half counts its tracks from its own row
+    halves = {}
+    for number, (_, flip, placed, _) in enumerate(rows):
+        for x, element in placed:
+            for dx, dy, net, up in element.pins:
+                half = 2 * number + (2 if up != flip else 1)
+                halves.setdefault(half, {}).setdefault(net, []).append((x + dx, -dy if flip else dy, number))
+
+    # one Metal3 column for each net in more than one half, clear of solid elements, and a loop
+    # net's column with no neighbour at the next pitch. Stretching a track costs more in a crowded half.
+    width = max(placed[-1][0] + placed[-1][1].width for _, _, placed, _ in rows)
+    blocked = [(2 * number + 1, x, x + element.width) for number, (_, _, placed, _) in enumerate(rows)
+               for x, element in placed if element.solid]
+    spans = {}
+    for half, nets in halves.items():
+        for net in nets:
+            spans.setdefault(net, []).append(half)
+    columns, used = {}, {}
+    joined = [net for net in spans if len(spans[net]) > 1]
+    for net in sorted(joined, key=lambda net: min(spans[net]) - max(spans[net])):
+        low, high = min(spans[net]), max(spans[net])
+        ranges = [(len(halves[half]), [x for x, *_ in halves[half][net]]) for half in spans[net]]
+        every = sorted(x for _, xs in ranges for x in xs)
+
+        def cost(slot):
+            at = slot * TRACK_PITCH
+            stretch = sum(crowd * max(min(xs) - at, 0, at - max(xs)) for crowd, xs in ranges)
+            return stretch, abs(at - every[len(every) // 2])
+
+        free = [slot for slot in range(int(width / TRACK_PITCH) + 1)
+                if all(high < first or low > last for near in (slot - 1, slot, slot + 1)
+                       for first, last, loop in used.get(near, []) if near == slot or loop or net in LOOP)
+                and not any(low <= row < high and left - 0.6 < slot * TRACK_PITCH < right + 0.6
+                            for row, left, right in blocked)]
+        slot = min(free, key=cost)
+        used.setdefault(slot, []).append((low, high, net in LOOP))
+        columns[net] = slot * TRACK_PITCH
+
+    # tracks, the loop nets nearest their rows, the others first free from the left
+    tracks = {}
+    for half, nets in halves.items():
+        wires = []
+        for net, pins in nets.items():
+            xs = [x for x, *_ in pins] + ([columns[net]] if net in columns else [])
+            wires.append((net not in LOOP, min(xs), max(max(xs), min(xs) + 0.3), net))
+        slots = []
+        for _, start, end, net in sorted(wires):
+            clear = end + TRACK + GAP, start - TRACK - GAP
+            slot = next((n for n, taken in enumerate(slots)
+                         if all(clear[0] <= first or last <= clear[1] for first, last in taken)), len(slots))
+            slots[slot:slot + 1] = [(slots[slot] if slot < len(slots) else []) + [(start, end)]]
+            tracks[half, net] = (slot, start, end)
+        tracks[half] = len(slots)
+
+    # rows and channels from the bottom
+    base_y, track_y, y = [], {}, 0.0
+    for number in range(len(rows) + 1):
+        if number:
+            y = base_y[-1] + rows[number - 1][3][1]
+        start = y + MARGIN
+        lower, upper = tracks.get(2 * number, 0), tracks.get(2 * number + 1, 0)
+        for net in halves.get(2 * number, {}):
+            track_y[2 * number, net] = start + tracks[2 * number, net][0] * TRACK_PITCH
+        for net in halves.get(2 * number + 1, {}):
+            slot = lower + upper - 1 - tracks[2 * number + 1, net][0]
+            track_y[2 * number + 1, net] = start + slot * TRACK_PITCH
+        y = start + max(lower + upper - 1, 0) * TRACK_PITCH + MARGIN
+        if number < len(rows):
+            base_y.append(y + rows[number][3][0])
+
+    # elements and wells
+    for (kind, flip, placed, (down, up)), y in zip(rows, base_y):
+        for x, element in placed:
+            element.draw(cell, x, y, -1 if flip else 1)
+        if kind == "p":
+            reach = max(down, up, 2.3)
+            right = placed[-1][0] + placed[-1][1].width + WELL
+            box(cell, NWELL, -WELL, y - (reach if flip else WELL), right, y + (WELL if flip else reach))
+
+    # leads, tracks and columns
+    for half, nets in halves.items():
+        for net, pins in nets.items():
+            level = track_y[half, net]
+            _, start, end = tracks[half, net]
+            side = NARROW / 2 if net in LOOP else TRACK / 2
+            box(cell, METAL2, start - TRACK / 2, level - side, end + TRACK / 2, level + side)
+            lead = THIN_LEAD if net in LOOP else LEAD
+            for x, dy, number in pins:
+                edge = base_y[number] + dy
+                box(cell, METAL1, x - lead / 2, edge, x + lead / 2, level)
+                box(cell, METAL1, x - LEAD / 2, level - 0.145, x + LEAD / 2, level + 0.145)
+                via1(cell, x, level)
+            if net in columns:
+                via2(cell, columns[net], level)
+    for net, x in columns.items():
+        levels = [track_y[half, net] for half in spans[net]]
+        side = NARROW / 2 if net in LOOP else TRACK / 2
+        box(cell, METAL3, x - side, min(levels) - TRACK / 2, x + side, max(levels) + TRACK / 2)
+
+    # ports on their lowest track
+    for port in BIAS_PORTS:
+        half = min(spans[port])
+        label(cell, METAL2, port, tracks[half, port][1], track_y[half, port])
+    return cell
+
+
 # MAIN
-for draw in (rarray,):
+for draw in (rarray, bias):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"

@@ -37,7 +37,7 @@ XMpc x x sp vss sg13_lv_nmos w=4u l=1u ng=1   $ cascode as a diode, sets the pas
 XMpass sp g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ sets VDD/3 across R_b
 XMrc vbp x sr vss sg13_lv_nmos w=4u l=1u ng=1   $ matches XMpc
 XMrep sr g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ copies I_b into the vbp diode
-XCc g vss cap_cmim w=16u l=16u   $ dominant pole, 0.38 pF, 60 degrees at slow
+XCc g vss cap_cmim w=19u l=19u   $ dominant pole, 0.54 pF, 60 degrees at slow on the drawn cell
 
 * VBP DIODE, 2 P UNITS
 XMq1 vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1   $ P unit
@@ -165,32 +165,5 @@ XMbns_p bn pre_b vbn vdda sg13_lv_pmos w=8u l=0.13u ng=1 ; transmission gate wit
 XMtgd nb vss vss vss sg13_lv_nmos w=5u l=0.5u ng=1   $ narrower than XMtg, whose source sits 15 mV up
 XMgbsd nb vss vss vss sg13_lv_nmos w=1u l=0.5u ng=1   $ matches XMgbs
 XMgbpd nb vdda vss vdda sg13_lv_pmos w=2u l=0.5u ng=1   $ matches XMgbp
-
-* WIRE ESTIMATES
-Cw_en en vss 3f
-Cw_enb en_b vss 6f
-Cw_g g vss 5f
-Cw_x x vss 3f
-Cw_sp sp vss 1f
-Cw_sr sr vss 1f
-Cw_pa pa vss 2f
-Cw_pb pb vss 2f
-Cw_nb nb vss 2f
-Cw_tail tail vss 2f
-Cw_vbp vbp vss 8f
-Cw_vbn vbn vss 8f
-Cw_db div_bot vss 2f
-Cw_pre pre vss 4f
-Cw_preb pre_b vss 4f
-Cw_pred pre_d vss 2f
-Cw_predb pre_d_b vss 2f
-Cw_preg preg vss 2f
-Cw_pregb preg_b vss 2f
-Cw_pd pd vss 3f
-Cw_gb gb vss 4f
-Cw_bxg bxg vss 2f
-Cw_bb bb vss 2f
-Cw_bq bq vss 6f
-Cw_bn bn vss 4f
 
 .ends bias

@@ -25,8 +25,18 @@ corners: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The ring's configuration extracts nothing, so it runs beside the others, which
+# share build/extracted and run one after another.
+ALONE := signoff/vco.toml
 signoff: rtl layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; \
+	signoff run $(ALONE) > build/logs/alone.log 2>&1 & alone=$$!; \
+	for config in $(filter-out $(ALONE),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	wait $$alone || status=1; \
+	echo "== signoff run $(ALONE)"; cat build/logs/alone.log; \
+	exit $$status
 
 test: pytest signoff
 

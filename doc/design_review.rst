@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. Nothing was simulated in
 that review. A second review of the changed plan added DR16 to DR19, and a
-review of the plan and the specification added R2-1 and R2-2. The status
+review of the plan and the specification added R2-1 and R2-2, and a review of the changed plan after the first cut added DR20 to DR24. The status
 column gives the state of the schematic first cut and names the run behind it.
 
 .. list-table::
@@ -121,3 +121,28 @@ column gives the state of the schematic first cut and names the run behind it.
      - serious
      - A row for the shortest clock period from the first edge, boost included, at that crossing.
      - ``startup_clock_period`` row of the project (``startup.min_period_ns`` at least 2.2 ns) at typ, slow, fast and the ``slow_hot`` corner. The boost grows current and diode width together, so the VCO unit current overshoots by 0.7 to 6.7%. Met: 2.32 ns at fast, 4.49 ns at slow_hot.
+   * - DR20
+     - The first cut ran the ring at the counter rate. Its restoring inverters and switch-node charge held a third of the period, so T I / (C_L VDD) moved 26 to 33% over supply.
+     - serious
+     - The ring runs at a fifth of the counter clock with steered, cascoded starve currents, and outbuf XORs the five phases. R_d is 11 units.
+     - ``vco_supply`` row of ``signoff/vco.toml`` on the schematic: 3.29% at typ, 11.8% at slow, 1.06% at fast (design A4). Open and listed with the designs tried. The converter rows run on this ring in ``signoff run signoff/haytick.toml``.
+   * - DR21
+     - A starved stage and one restoring inverter do not invert, and the restore lag grows with the slow ramps.
+     - serious
+     - The restore has two inversions after the starved stage, so each stage inverts. The lag is benched on one stage before sizing.
+     - The ring closes with five inverting stages (``vco_restart`` at typ runs and restarts cleanly). ``benches/blocks/vco_stage.sp`` holds the one-stage bench. It was run by the ring designer in its own folder and is not run in CI or by a configuration, and the ss with bcs crossing of it was not run. Open.
+   * - DR22
+     - If run alone enabled the bias, the ring could lose its current before the gate latch opened, and the ring would never be reset.
+     - serious
+     - The bias and ring current are enabled by run or ring_en through a kit OR gate at the top level.
+     - ``vco_restart`` at typ: ring_en falls 0.19 ns after run, no runt, 2.14 ns shortest high time after the restart. The power-up and back-to-back converter benches (``benches/runs.toml``) are built but were not run this session. Partly covered.
+   * - DR23
+     - A boost above the settled current clocks the logic too fast at fast.
+     - moderate
+     - The boost grows current and diode width together (R2-2).
+     - ``startup_clock_period`` row at typ, slow, fast and ``slow_hot`` in ``signoff run signoff/haytick.toml``.
+   * - DR24
+     - The drift budgets assumed one LSB at code 167, but the lowest code at 2 pF is 121 at slow.
+     - moderate
+     - Budgets of 2.17% over supply, 3.17% over temperature and 1.17% for the model. Charge switch under 300 ohm at slow.
+     - ``supply_change`` and ``temperature_change`` rows. The charge switch of the first cut (638 ohm at slow) was not resized this session. Open.

@@ -48,6 +48,24 @@ Each stage is eight P units and eight N units (4 I_b) into a 4u/2u switch pair, 
 
   V4 would lift the slow corner to about 140 MHz, but its cmim is only a third of the node load. The code would then follow device and wire capacitance rather than C_sense over a cap_cmim unit, and its temperature spread at slow is twice the first cut's. We kept V0. Stronger inverters cut the delay slowly and their crowbar current broke the current budget. The restoring element has to change (DR16), which sizing cannot do.
 
+### Second ring (slow ring, combined clock)
+
+The ring now runs at a fifth of the counter clock and outbuf XORs its five phases. Each stage steers a cascoded P unit and a cascoded N unit (I_b/2 each) onto a cap_cmim node or into a dump, and a dump driver one gate behind the switch keeps the switch nodes at their conducting level, so nothing is dumped into C_L. A local N diode behind its own cascode makes the N copies match the P copies. The restore is an inverter starved from vbp and the local N line, followed by two plain inverters, so each stage inverts and five stages close the ring. Its supply slope partly cancels that of the voltage-mode lag. The reset holds the nodes at 0 1 0 1 0 while ring_en is low, so stage 1 is about to rise and the combined clock is low.
+
+All figures are from `benches/blocks/vco_supply.sp` (one transient over 1.08, 1.20 and 1.32 V with the common I_b fixture), with k = T_ring I_stage / (C_L VDD) for the nominal stage current and cmim value.
+
+| Design | C_L, stage current, restore starve | k at 1.08 / 1.20 / 1.32 V (typ) | Over supply | f_clk typ (MHz) | VCO current typ |
+|---|---|---|---|---|---|
+| A | 31.1 fF, I_b/2, I_b/8 | 11.28 at 1.2 V | 1.17% typ, 2.15% fast, slow not measured | 119 | 83 uA |
+| A2 | 31.1 fF, I_b, I_b/8 | 8.31 / 8.09 / 8.06 | 3.1% | 166 | 144 uA |
+| A3 | 15.6 fF, I_b/2, I_b/8 | 8.52 / 8.36 / 8.38 | 2.0% | 161 | 84 uA |
+| A4, of record | 15.6 fF, I_b/2, I_b/4 | 6.71 / 6.49 / 6.50 | 3.3% | 207 | 88 uA |
+| A5 | 31.1 fF, I_b, I_b/4 | 6.37 / 6.14 / 6.11 | 4.2% | 219 | 152 uA |
+
+Design A came from the ring designer's own runs (`signoff sim` on the supply bench at typ and fast, and a slow run whose measurement window was too short). A2 to A5 were run with `signoff sim ... vco_supply --corner typ` on scratch copies of the ring. Design A meets the locked 3% row but clocks the counter at 119 MHz at typ, so the code at 2 pF is 65 (`make typ`, design A) and convert_typ fails. The starved restore sets most of the stage delay (1.5 to 2 ns per stage at I_b/8), and that delay follows its own starve current rather than C_L. Raising the restore current moves the ring back toward voltage mode, and the supply change grows to 3.3 to 4.2%. We took A4, which keeps the code at 2 pF above 100 at typ with the same current. None of the five reaches 250 MHz within 3% at typ, so the clock at slow is too slow for the sensitivity row (design record in signoff/pending).
+
+A second designer scanned one-stage restore variants (split-threshold and current-ratio restores) at typ, slow and fast in its own folder, and had not reached a full ring when this ring was chosen. Its best single-stage scan moved 1.5% at typ, 1.9% at slow and 1.8% at fast over supply. Those scans are not project runs, and their netlists are not in the project.
+
 ## Converter
 
 - **Reset phase of 16 cycles.** With 8 reset cycles the charge phase began before the bias had settled at every corner. The bias of record settles within 1% 57 to 72 ns after start in the converter (`signoff run signoff/haytick.toml`, startup bench). The reset phase is now 16 cycles, which leaves 17.6 ns of margin at typ and 85.8 ns at slow, but -6.8 ns at fast, where the VCO runs at 2.34 ns a cycle. More cycles would push the slow conversion time (973 ns with 16) past 1000 ns while the VCO is slow at slow.
@@ -122,3 +140,7 @@ We ran each block's shortest bench once at the crossings that the specification'
 Runs: `signoff sim benches/blocks/bias.toml bias_loop --corner C`, `... bias_dc --corner C` and `signoff sim benches/blocks/comp.toml comp_ramps --corner C`. Both blocks work at every crossing. The bias loop keeps 60 degrees everywhere. The comparator's residual after an a + b/slope fit is over the 0.5 ns budget at three crossings, as it is at typ and slow, so the model interpolates the eight-ramp table instead (R2-1).
 
 The vbn branch copies vbp through two P units whose drains sit at vbn, not at vbp, so its current is 0.9% low to 2.0% high of the vbp branch across the crossings. The N ramp current of the ring follows that error while the P ramp current does not. This is a fixed error at each corner, and its change over supply is what reaches the supply row.
+
+## Clock gate
+
+outbuf now gates the combined clock with a latch that is open while the clock is low, and the latched enable (ring_en) resets the ring. The stop runt of the first cut is gone. `signoff sim benches/blocks/vco.toml vco_restart --corner typ` stops run for 30 ns: the last clock pulse before the stop is a full 2.27 ns, the clock stays under 0.5 mV while stopped, ring_en falls 0.19 ns after run (run fell in a low phase), and after the restart the first period is 2.6% short of the settled 4.84 ns, with the shortest high time 2.14 ns and low time 2.56 ns. The gate bench on ideal phases (`outbuf_gate`) drops run 0.7 ns into a high phase and raises it 0.3 ns into one. The latch holds ring_en until the next low phase both times, and every gated pulse is at least 1.89 ns wide at typ, slow and fast. The outbuf draws 20 to 27 uA there, over the 15 uA that the plan gives it.

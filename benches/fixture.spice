@@ -7,7 +7,7 @@ Vddd vddd 0 pwl(0 {vinit} {tramp} {vdd})
 * START AND RESET
 * 50 ohm source, 100 ps edges; rst_n pulses low once so the logic leaves X. With
 * retrigger set, start rises again about 20 ns after every done.
-Vstart start_pulse 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
+Vstart start_pulse 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+30n} {vdd} {tstart+30.1n} 0)
 Bstart start_src 0 v = max(v(start_pulse), {retrigger*vdd}*u(v(done_late)-0.5))
 Rstart start_src start 50
 Vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0 {trst+4n} 0 {trst+4.1n} {vdd})

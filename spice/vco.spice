@@ -1,6 +1,6 @@
 * Five-stage ratiometric ring, each node a cap_cmim ramped by a steered starve current
 
-.subckt vco_stage vdda vss vbp vbpc vbnl vbnc g c q ph
+.subckt vco_stage vdda vss vbp vbpc vbnl vbnc g c q ph o
 
 * P RAMP SOURCE
 XMp sp1 vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1   ; P unit, I_b/2 as in the vbp diode
@@ -80,11 +80,11 @@ Xbias vdda vss vbp vbn vbpc vbnl vbnc vco_bias
 
 * STAGES
 * Each stage inverts, since the restore has two inversions, so the five stages close the ring.
-X1 vdda vss vbp vbpc vbnl vbnc q5 c1 q1 ph1 vco_stage
-X2 vdda vss vbp vbpc vbnl vbnc q1 c2 q2 ph2 vco_stage
-X3 vdda vss vbp vbpc vbnl vbnc q2 c3 q3 ph3 vco_stage
-X4 vdda vss vbp vbpc vbnl vbnc q3 c4 q4 ph4 vco_stage
-X5 vdda vss vbp vbpc vbnl vbnc q4 c5 q5 ph5 vco_stage
+X1 vdda vss vbp vbpc vbnl vbnc q5 c1 q1 ph1 o1 vco_stage
+X2 vdda vss vbp vbpc vbnl vbnc q1 c2 q2 ph2 o2 vco_stage
+X3 vdda vss vbp vbpc vbnl vbnc q2 c3 q3 ph3 o3 vco_stage
+X4 vdda vss vbp vbpc vbnl vbnc q3 c4 q4 ph4 o4 vco_stage
+X5 vdda vss vbp vbpc vbnl vbnc q4 c5 q5 ph5 o5 vco_stage
 
 * RESET
 * While en is low the nodes sit at 0 1 0 1 0. Stage 1 is then the one about to rise, and its
@@ -94,6 +94,13 @@ XMr2 c2 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; holds a node already h
 XMr3 c3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds a node already low
 XMr4 c4 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; holds a node already high
 XMr5 c5 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; holds a node already low
+* The starved restore has no current while the bias is off, so its output is reset too.
+* Left floating, it set the phases at random and put 0.2 ns pulses on the clock at start.
+XMo1 o1 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; restore output of a low node, high
+XMo2 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; restore output of a high node, low
+XMo3 o3 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; as XMo1
+XMo4 o4 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; as XMo2
+XMo5 o5 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; as XMo1
 
 * WIRE ESTIMATES
 Cwen en vss 2f

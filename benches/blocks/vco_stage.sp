@@ -27,9 +27,9 @@ Bg g1 0 V = v(vdda)*v(sq)
 
 * STAGES
 * X1 ramps c1, its restore q1 switches X2, and X3 loads q2 as a ring would.
-X1 vdda 0 vbp vbpc vbnl vbnc g1 c1 q1 ph1 vco_stage
-X2 vdda 0 vbp vbpc vbnl vbnc q1 c2 q2 ph2 vco_stage
-X3 vdda 0 vbp vbpc vbnl vbnc q2 c3 q3 ph3 vco_stage
+X1 vdda 0 vbp vbpc vbnl vbnc g1 c1 q1 ph1 o1 vco_stage
+X2 vdda 0 vbp vbpc vbnl vbnc q1 c2 q2 ph2 o2 vco_stage
+X3 vdda 0 vbp vbpc vbnl vbnc q2 c3 q3 ph3 o3 vco_stage
 Cph1 ph1 0 3f   ; one XOR input of the output buffer
 Cph2 ph2 0 3f
 Cph3 ph3 0 3f

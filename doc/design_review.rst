@@ -135,7 +135,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - If run alone enabled the bias, the ring could lose its current before the gate latch opened, and the ring would never be reset.
      - serious
      - The bias and ring current are enabled by run or ring_en through a kit OR gate at the top level.
-     - ``vco_restart`` at typ: ring_en falls 0.19 ns after run, no runt, 2.14 ns shortest high time after the restart. The power-up and back-to-back converter benches (``benches/runs.toml``) are built but were not run this session. Partly covered.
+     - ``vco_restart`` at typ: ring_en falls 0.19 ns after run, no runt, 2.14 ns shortest high time after the restart. Power-up and back-to-back conversions at typ (``benches/runs.toml``): no pulse under 2.07 ns and codes of 109, after the restore outputs got their own reset. Not run at slow or fast.
    * - DR23
      - A boost above the settled current clocks the logic too fast at fast.
      - moderate

@@ -144,3 +144,6 @@ The vbn branch copies vbp through two P units whose drains sit at vbn, not at vb
 ## Clock gate
 
 outbuf now gates the combined clock with a latch that is open while the clock is low, and the latched enable (ring_en) resets the ring. The stop runt of the first cut is gone. `signoff sim benches/blocks/vco.toml vco_restart --corner typ` stops run for 30 ns: the last clock pulse before the stop is a full 2.27 ns, the clock stays under 0.5 mV while stopped, ring_en falls 0.19 ns after run (run fell in a low phase), and after the restart the first period is 2.6% short of the settled 4.84 ns, with the shortest high time 2.14 ns and low time 2.56 ns. The gate bench on ideal phases (`outbuf_gate`) drops run 0.7 ns into a high phase and raises it 0.3 ns into one. The latch holds ring_en until the next low phase both times, and every gated pulse is at least 1.89 ns wide at typ, slow and fast. The outbuf draws 20 to 27 uA there, over the 15 uA that the plan gives it.
+
+- **Floating restore outputs at start.** The first conversion straight after power-up (`signoff sim benches/runs.toml powerup --corner typ`) gave the right code (111) but two clock pulses of 0.62 and 0.21 ns right after start. The starved restore inverters have no current while the bias is off, so their outputs float, and when the bias came on they settled through the XOR tree while the gate latch was open. Every restore output now has a reset device on ring_en like its ring node. The same run then gave code 109, 659.8 ns, no clock edge before start, and a shortest period of 4.65 ns with 2.14 ns high and 2.49 ns low.
+- **Back to back.** `signoff sim benches/runs.toml back_to_back --corner typ` starts a second conversion 19.9 ns after the first done. Both codes are 109 (659.9 and 648.4 ns), and the shortest period over both is 4.54 ns with 2.07 ns high and 2.46 ns low. The power-up and back-to-back runs were made at typ only.

@@ -147,3 +147,10 @@ outbuf now gates the combined clock with a latch that is open while the clock is
 
 - **Floating restore outputs at start.** The first conversion straight after power-up (`signoff sim benches/runs.toml powerup --corner typ`) gave the right code (111) but two clock pulses of 0.62 and 0.21 ns right after start. The starved restore inverters have no current while the bias is off, so their outputs float, and when the bias came on they settled through the XOR tree while the gate latch was open. Every restore output now has a reset device on ring_en like its ring node. The same run then gave code 109, 659.8 ns, no clock edge before start, and a shortest period of 4.65 ns with 2.14 ns high and 2.49 ns low.
 - **Back to back.** `signoff sim benches/runs.toml back_to_back --corner typ` starts a second conversion 19.9 ns after the first done. Both codes are 109 (659.9 and 648.4 ns), and the shortest period over both is 4.54 ns with 2.07 ns high and 2.46 ns low. The power-up and back-to-back runs were made at typ only.
+
+## Core layout
+
+`make layout` runs `layout/core.py`, which draws rarray and bias from the kit's PCells. Both pass DRC on the kit's KLayout deck, LVS and capacitance extraction in `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml`, and the converter configuration simulates both extracted. The ring is not drawn yet.
+
+- **rarray.** 14 by 4 units at a 3 um pitch. The 24 active units fill the middle two rows about one centre, with R_b exact, the lower divider exact and R_d 0.045 of a pitch off, and the outer ring of 32 dummies has both heads on the substrate ring. The charge row reads 493, 686 and 324 ns at typ, slow and fast on the extracted array. A first draw overlapped the right dummy column with the ring and failed twelve DRC rules. The wire estimates left the schematic, because ideal capacitors fail LVS. Magic extracts each rhigh body as its own net, so `rarray.wiring_fF` (458 fF) counts about 400 fF of body capacitance that the rhigh model already carries.
+- **bias.** Rows of devices read from the schematic, with the input pair ABBA between dummies, the pass and replica stacks interleaved, and the vbp diode against the vbn copy in a common centroid. The drawn cell first gave 52.9, 51.3 and 59.1 degrees of loop margin at typ, slow and fast. Ten placement and wiring changes brought that to 59.6, 58.2 and 65.0, still under 60. The cause is 5 to 11 fF on the OTA mirror nodes and x against 2 fF in the estimates. The fix was in the circuit: the dominant-pole cap grew from 0.38 to 0.54 pF (19 x 19 um), and the drawn cell then met 60 degrees at every corner, at least 63.8 (`signoff run signoff/bias.toml`).

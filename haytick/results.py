@@ -66,7 +66,7 @@ def table(config, run):
                 other.append(f"{record['where']}: {number(record['value'])}")
         state = status.get(name)
         if not values.get(name):
-            state = "not built"
+            state = "no figure, a run failed" if state == "error" else "not built"
         elif state is None:
             state = "stretch, " + ("met" if all(within(spec, float(record["value"])) for record in values[name]) else "missed")
         source = "/".join(sorted(netlists))

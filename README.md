@@ -32,21 +32,21 @@ A start edge sets run. The bias, divider, comparator and ring power up, and the 
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads, and comes from one `make test` run (`signoff run signoff/haytick.toml`) on a clean clone. The table was written by `python3 -m haytick.results` from that run's `build/signoff/haytick/`. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. The supply row runs at each process corner at -20 and 85 C. A row that fails stands in `signoff/pending` with its reason, and "not built" marks the model, the logic bench and the flow, which do not exist yet.
+Every figure comes from one `signoff run signoff/haytick.toml` of the design of record, in the working tree and not on a clean clone. rarray and bias are drawn and simulated extracted, and the ring, outbuf, comparator and delay generator are schematics with estimated wire loads. The schematic-only figures of the same rows were not rerun for this design, and the first cut's schematic figures are in the design notes. The table was written by `python3 -m haytick.results` from that run's `build/signoff/haytick/`. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. The supply row runs at each process corner at -20 and 85 C. A row that fails stands in `signoff/pending` with its reason, and "not built" marks the model, the logic bench and the flow, which do not exist yet.
 
 | Row | Figure | Limit | typ | slow | fast | other | Status |
 |---|---|---|---|---|---|---|---|
-| convert_typ | convert.code_2p | at least 100, at most 4094 LSB | 133 |  |  |  | pass (schematic) |
-| convert | convert.code_2p | at least 100, at most 4094 LSB | 133 | 94.0 | 163 |  | fail (schematic) |
-| conversion_time | convert.tconv_ns | at most 1000 ns | 666 | 973 | 435 |  | pass (schematic) |
-| sensitivity | sensitivity.codes_per_pf | at least 50 codes/pF | 61.0 | 43.0 | 74.0 |  | fail (schematic) |
-| supply_change | supply.code_change_pct | at most 3 % |  |  |  | typ temp=-20: 27.8; typ temp=85: 24.8; slow temp=-20: 31.9; slow temp=85: 27.6; fast temp=-20: 26.3; fast temp=85: 22.4; sf temp=-20: 28.8; sf temp=85: 25.6; fs temp=-20: 28.0; fs temp=85: 23.1; slow_hot temp=-20: 34.2; slow_hot temp=85: 30.8 | fail (schematic) |
-| temperature_change | temperature.code_change_pct | at most 4 % |  | 5.2 | 4.2 |  | fail (schematic) |
-| supply_current | convert.iavg_ua | at most 300 uA | 226 |  |  |  | pass (schematic) |
+| convert_typ | convert.code_2p | at least 100, at most 4094 LSB | 110 |  |  |  | pass (schematic) |
+| convert | convert.code_2p | at least 100, at most 4094 LSB | 110 | 97.0 | 107 |  | fail (schematic) |
+| conversion_time | convert.tconv_ns | at most 1000 ns | 666 | 944 | 443 |  | pass (schematic) |
+| sensitivity | sensitivity.codes_per_pf | at least 50 codes/pF |  |  |  |  | no figure, a run failed |
+| supply_change | supply.code_change_pct | at most 3 % |  |  |  |  | no figure, a run failed |
+| temperature_change | temperature.code_change_pct | at most 4 % |  | 2.0 | 4.5 |  | fail (schematic) |
+| supply_current | convert.iavg_ua | at most 300 uA | 217 |  |  |  | pass (schematic) |
 | inl | model.inl_lsb | at most 1 LSB |  |  |  |  | not built |
 | model_agreement | model.code_2p_error_pct | at most 2 % |  |  |  |  | not built |
-| bias_stability | bias_loop.phase_margin_deg | at least 60 deg | 62.3 | 61.3 | 66.8 |  | pass (schematic) |
-| bias_startup | startup.settle_margin_ns | at least 0 ns | 17.6 | 85.8 | -6.8 |  | fail (schematic) |
+| bias_stability | bias_loop.phase_margin_deg | at least 60 deg | 64.9 | 63.8 | 69.5 |  | pass (configured) |
+| bias_startup | startup.settle_margin_ns | at least 0 ns | -24.3 | -30.5 | 40.1 |  | fail (schematic) |
 | logic_bench | logic.failures | at most 0 |  |  |  |  | not built |
 | logic_checks | logic.checks | at least 20 |  |  |  |  | not built |
 | logic_reset | logic.unknown_outputs | at most 0 |  |  |  |  | not built |
@@ -58,12 +58,12 @@ Every figure is from the schematic, with estimated wire loads, and comes from on
 | hold_fast | flow.hold_slack_fast_ns | at least 0 ns |  |  |  |  | not built |
 | route_violations | flow.route_violations | at most 0 |  |  |  |  | not built |
 | conversion_time_10p | model.tconv_10p_ns | at most 5000 ns (stretch) |  |  |  |  | not built |
-| mismatch_spread | convert.code_2p | at most 0.01 (stretch) |  |  |  | typ, sigma/mean of 30 samples: 0.0157 | stretch, missed (schematic) |
-| startup_clock_period | startup.min_period_ns | at least 2.2 ns | 4.2 | 8.5 | 2.3 | slow_hot: 4.5 | pass (schematic) |
+| mismatch_spread | convert.code_2p | at most 0.01 (stretch) |  |  |  | typ, sigma/mean of 30 samples: 0.0218 | stretch, missed (schematic) |
+| startup_clock_period | startup.min_period_ns | at least 2.2 ns | 4.6 | 7.4 | 3.1 | slow_hot: 3.7 | pass (schematic) |
 
-The last line of that run was SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off. The VCO causes the misses at slow and over supply and temperature: its period is not yet ratiometric (`doc/design_notes.md`).
+The sensitivity and supply rows have no figure in the table because one run of each failed its operating point at slow and -20 C. The runs that ended printed 50 codes/pF at typ and 48 at fast, and a supply change of 4.5% at typ, 5.8% at slow, 0.9 to 1.8% at fast, 4.5% at sf and fs (all at -20 C where not named otherwise: slow is at 85 C) and 11.4% at slow_hot and 85 C (command logs of the same run). The label "(schematic)" comes from the sign-off report and means that not every cell is drawn. The ring causes the misses at slow and over supply and temperature. It runs at 207 MHz at typ instead of 250 MHz, and its k moves 11.8% over supply at slow (`doc/design_notes.md`). The drawn cells have their own configurations: `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml` end SIGNOFF PASS, and `signoff run signoff/vco.toml` ends SIGNOFF OPEN with the ring's supply row on the schematic.
 
-One converter run at typical (`make typ CSENSE=2p`) takes about 2 minutes on one core. The whole CI took 21 to 29 minutes of wall time on 8 cores (153 to 212 CPU minutes) in three clean-clone runs, the last on this commit but for this sentence. On a 2-core machine it would take well over an hour, and most of it is the 30-sample mismatch run and the 36 supply steps.
+One converter run at typical (`make typ CSENSE=2p`) takes about 2 minutes on one core. The converter's sign-off run of this design took about 40 minutes of wall time on 8 cores shared with other simulations. The whole CI of the first cut took 21 to 29 minutes on 8 cores, and CI has not been timed on a clean clone of this design. On a 2-core machine it would take well over an hour, and most of it is the 30-sample mismatch run and the 36 supply steps.
 
 ## Tools
 
@@ -71,7 +71,8 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 
 - `signoff`, the project's sign-off command. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and Icarus Verilog.
-- The IHP SG13G2 kit under `PDK_ROOT` (models, sg13g2_stdcell SPICE netlist).
+- The IHP SG13G2 kit under `PDK_ROOT` (models, sg13g2_stdcell SPICE netlist, KLayout PCells and DRC deck).
+- KLayout for `make layout`, and Magic and Netgen, which `signoff` uses for extraction and LVS.
 - Python 3 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Use
@@ -81,9 +82,10 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 | `make typ CSENSE=2p` | one conversion at typical (tt, 1.2 V, 27 C), prints the code and the conversion time |
 | `make corners` | `signoff run signoff/haytick.toml`: every row at every corner and the 30-seed mismatch run |
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` (the test command of CI) |
-| `make blocks CORNER=slow` | the VCO, comparator and bias block benches at one corner |
+| `make blocks CORNER=slow` | the ring, comparator and bias block benches at one corner |
+| `make layout` | draws rarray and bias from the kit's PCells (`layout/core.py`) into `build/layout/` and writes their pictures in `doc/` |
 
-CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive number stops with an error, and a value outside 1 to 10 pF runs with a note. `make layout`, `make model` and `make datasheet` stop with a message, because those parts are not built yet.
+CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive number stops with an error, and a value outside 1 to 10 pF runs with a note. `make model` and `make datasheet` stop with a message, because those parts are not built yet. `signoff sim benches/runs.toml powerup` and `back_to_back` run a conversion straight after power-up and two conversions back to back, outside CI.
 
 ## Files
 
@@ -91,9 +93,10 @@ CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive n
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `haytick` |
 | `rtl/` | the conversion control and counter in SystemVerilog |
-| `benches/` | the converter benches of the sign-off rows; `benches/blocks/` holds the block benches |
+| `benches/` | the converter benches of the sign-off rows, and `runs.toml` for the power-up and back-to-back runs |
+| `layout/` | `core.py`, the script that draws the core cells |
 | `haytick/` | raw-file reader, waveform measurements, bench figures, the sweep runner and `make typ` |
-| `signoff/` | the configuration, the locked limits copied from the project lock, and the pending list |
+| `signoff/` | the converter's configuration, one analog configuration for each core cell (rarray, bias, vco), the locked limits copied from the project lock, and the pending list |
 | `benches/blocks/` | block benches, with the configurations that run them through `signoff sim` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and the layout pictures that `make layout` writes |
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they write |

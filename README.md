@@ -61,7 +61,7 @@ Every figure comes from one `signoff run signoff/haytick.toml` of the design of 
 | mismatch_spread | convert.code_2p | at most 0.01 (stretch) |  |  |  | typ, sigma/mean of 30 samples: 0.0218 | stretch, missed (schematic) |
 | startup_clock_period | startup.min_period_ns | at least 2.2 ns | 4.6 | 7.4 | 3.1 | slow_hot: 3.7 | pass (schematic) |
 
-The sensitivity and supply rows have no figure in the table because one run of each failed its operating point at slow and -20 C. The runs that ended printed 50 codes/pF at typ and 48 at fast, and a supply change of 4.5% at typ, 5.8% at slow, 0.9 to 1.8% at fast, 4.5% at sf and fs (all at -20 C where not named otherwise: slow is at 85 C) and 11.4% at slow_hot and 85 C (command logs of the same run). The label "(schematic)" comes from the sign-off report and means that not every cell is drawn. The ring causes the misses at slow and over supply and temperature. It runs at 207 MHz at typ instead of 250 MHz, and its k moves 11.8% over supply at slow (`doc/design_notes.md`). The drawn cells have their own configurations: `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml` end SIGNOFF PASS, and `signoff run signoff/vco.toml` ends SIGNOFF OPEN with the ring's supply row on the schematic.
+The sensitivity and supply rows have no figure in the table because one run of each failed its operating point at slow and -20 C. The runs that ended printed 50 codes/pF at typ and 48 at fast, and these supply changes: at -20 C 4.5% at typ, sf and fs and 1.8% at fast, and at 85 C 1.9% at typ and sf, 0.9% at fs and fast, 5.8% at slow and 11.4% at slow_hot (command logs of the same run). The label "(schematic)" comes from the sign-off report and means that not every cell is drawn. The ring causes the misses at slow and over supply and temperature. It runs at 207 MHz at typ instead of 250 MHz, and its k moves 11.8% over supply at slow (`doc/design_notes.md`). The drawn cells have their own configurations: `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml` end SIGNOFF PASS, and `signoff run signoff/vco.toml` ends SIGNOFF OPEN with the ring's supply row on the schematic.
 
 One converter run at typical (`make typ CSENSE=2p`) takes about 2 minutes on one core. The converter's sign-off run of this design took about 40 minutes of wall time on 8 cores shared with other simulations. The whole CI of the first cut took 21 to 29 minutes on 8 cores, and CI has not been timed on a clean clone of this design. On a 2-core machine it would take well over an hour, and most of it is the 30-sample mismatch run and the 36 supply steps.
 

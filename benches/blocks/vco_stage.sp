@@ -35,7 +35,7 @@ Cph2 ph2 0 3f
 Cph3 ph3 0 3f
 
 .option method=gear reltol=1e-4
-.save v(c1) v(x1.o) v(q1) v(c2) v(vmid) v(vdda) i(Vxb)
+.save v(c1) v(o1) v(q1) v(c2) v(vmid) v(vdda) i(Vxb)
 .tran 5p 240n
 
 .control
@@ -71,8 +71,8 @@ foreach s 108 120 132
   let c2r = -1
   meas tran c1r when v(c1)=v(vmid) rise=1 td=$tf
   meas tran c1f when v(c1)=v(vmid) fall=1 td=$tf
-  meas tran o1f when v(x1.o)=v(vmid) fall=1 td=$tf
-  meas tran o1r when v(x1.o)=v(vmid) rise=1 td=$tf
+  meas tran o1f when v(o1)=v(vmid) fall=1 td=$tf
+  meas tran o1r when v(o1)=v(vmid) rise=1 td=$tf
   meas tran q1r when v(q1)=v(vmid) rise=1 td=$tf
   meas tran q1f when v(q1)=v(vmid) fall=1 td=$tf
   meas tran c2f when v(c2)=v(vmid) fall=1 td=$tf

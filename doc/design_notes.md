@@ -64,6 +64,8 @@ All figures are from `benches/blocks/vco_supply.sp` (one transient over 1.08, 1.
 
 Design A came from the ring designer's own runs (`signoff sim` on the supply bench at typ and fast, and a slow run whose measurement window was too short). A2 to A5 were run with `signoff sim ... vco_supply --corner typ` on scratch copies of the ring. Design A meets the locked 3% row but clocks the counter at 119 MHz at typ, so the code at 2 pF is 65 (`make typ`, design A) and convert_typ fails. The starved restore sets most of the stage delay (1.5 to 2 ns per stage at I_b/8), and that delay follows its own starve current rather than C_L. Raising the restore current moves the ring back toward voltage mode, and the supply change grows to 3.3 to 4.2%. We took A4, which keeps the code at 2 pF above 100 at typ with the same current. None of the five reaches 250 MHz within 3% at typ, so the clock at slow is too slow for the sensitivity row (design record in signoff/pending).
 
+Design D of the ring designer (C_L 22.3 fF, restore starved at I_b/2 with 2.4u/1.2u devices and an NMOS second gate against an I_b/2 pull-up) meets the ring's row at every corner: 2.83% at typ, 2.63% at slow and 2.21% at fast (`signoff sim signoff/vco.toml vco_supply`, its own runs). It clocks only 184 MHz at typ and draws 113 uA, and its C_L is 70 to 80% of the node. Scaled from A4, its code at 2 pF would fall near 98 at typ, so it was not taken before the converter could be run on it. Its netlist is not in the project yet. Its ss with bcs passives case moved 10.6%.
+
 A second designer scanned one-stage restore variants (split-threshold and current-ratio restores) at typ, slow and fast in its own folder, and had not reached a full ring when this ring was chosen. Its best single-stage scan moved 1.5% at typ, 1.9% at slow and 1.8% at fast over supply. Those scans are not project runs, and their netlists are not in the project.
 
 ## Converter

@@ -66,7 +66,7 @@ Design A came from the ring designer's own runs (`signoff sim` on the supply ben
 
 Design D of the ring designer (C_L 22.3 fF, restore starved at I_b/2 with 2.4u/1.2u devices and an NMOS second gate against an I_b/2 pull-up) meets the ring's row at every corner: 2.83% at typ, 2.63% at slow and 2.21% at fast (`signoff sim signoff/vco.toml vco_supply`, its own runs). It clocks only 184 MHz at typ and draws 113 uA, and its C_L is 70 to 80% of the node. Scaled from A4, its code at 2 pF would fall near 98 at typ, so it was not taken before the converter could be run on it. Its netlist is not in the project yet. Its ss with bcs passives case moved 10.6%.
 
-A second designer scanned one-stage restore variants (split-threshold and current-ratio restores) at typ, slow and fast in its own folder, and had not reached a full ring when this ring was chosen. Its best single-stage scan moved 1.5% at typ, 1.9% at slow and 1.8% at fast over supply. Those scans are not project runs, and their netlists are not in the project.
+A second designer's ring D6 (C_L 34.6 fF, restore starved at I_b/8 with 0.35 um switches, figures from its own plain-ngspice supply bench) moved 0.95% at typ, 1.85% at slow and 1.06% at fast, but 6.6 to 8.2% with ss transistors and bcs passives, and clocks only 128 MHz at typ. Its netlist is in no project file. Before that, it scanned one-stage restore variants (split-threshold and current-ratio restores) at typ, slow and fast in its own folder, and had not reached a full ring when this ring was chosen. Its best single-stage scan moved 1.5% at typ, 1.9% at slow and 1.8% at fast over supply. Those scans are not project runs, and their netlists are not in the project.
 
 ## Converter
 

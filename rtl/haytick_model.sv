@@ -204,7 +204,13 @@ module haytick_model (
         charge_count++;
     end
 
+    // The logic moves rst_sw and chg_n on the same edge. The reset switch leaves
+    // the residue when it opens, and the charge start waits one delta for it.
+    always @(negedge rst_sw)
+        csense_v = residue_v;
+
     always @(negedge chg_n) begin
+        #0;
         charge_from_v = rst_sw ? residue_v : csense_v;
         charge_start_ns = $realtime;
         charge_count++;

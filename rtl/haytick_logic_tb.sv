@@ -47,6 +47,7 @@ module haytick_logic_tb;
     // MONITORS
     int  edges_in_run = 0;
     int  edges_at_charge = -1;
+    int  code_at_charge = -1;
     int  charge_phases = 0;
     int  edges_while_idle = 0;
     int  switch_mismatches = 0;
@@ -65,6 +66,7 @@ module haytick_logic_tb;
 
     always @(negedge chg_n) begin
         edges_at_charge = edges_in_run;
+        code_at_charge = code;
         charge_phases++;
     end
 
@@ -290,6 +292,8 @@ module haytick_logic_tb;
         #20;
         check("back-to-back conversions give one code", first_done && finished && code == first_code,
             $sformatf("codes %0d and %0d", first_code, code));
+        check("code cleared in the reset phase", code_at_charge == 0,
+            $sformatf("code %0d when the charge began", code_at_charge));
 
         // Whole-run monitors
         check("rst_sw and chg_n move together", switch_mismatches == 0,

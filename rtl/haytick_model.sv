@@ -233,7 +233,9 @@ module haytick_model (
 
     // CLOCK
     // Edges are placed at absolute times so that the 1 ps rounding of each delay
-    // never accumulates over a 4095-cycle conversion.
+    // never accumulates over a 4095-cycle conversion. The clock is high for the
+    // first half of each spacing, and a high phase under way when run falls is
+    // finished, as the gate latch of outbuf does.
     int  run_falls = 0;
     real next_edge_ns;
 

@@ -42,4 +42,4 @@ Clate done_late 0 1p
 .save time v(vdda) i(vdda) v(start) v(done) v(done_late)
 + v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.clk_b) v(xdut.chg_n) v(xdut.trip)
++ v(xdut.clk_b) v(xdut.rst_sw) v(xdut.trip)

@@ -17,7 +17,7 @@ Esense_p sense_p vdp xdut.vbp 0 1
 
 * A 10 pF sensor keeps the converter running long after the charge phase
 * begins, so the settled current is read from the same run.
-.save time v(vdda) v(start) v(xdut.clk_b) v(xdut.chg_n) i(vsense_n) i(vsense_p)
+.save time v(vdda) v(start) v(xdut.clk_b) v(xdut.rst_sw) i(vsense_n) i(vsense_p)
 
 .control
 tran 50p 1.1u

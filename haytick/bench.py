@@ -13,7 +13,7 @@ from haytick import measure, rawfile, units
 
 CODE_BITS = [f"code{bit}" for bit in range(11, -1, -1)]
 CLOCK = "xdut.clk_b"
-CHARGE_N = "xdut.chg_n"
+CHARGE_START = "xdut.rst_sw"   # the reset switch opens as the charge phase begins
 TRIP = "xdut.trip"
 
 
@@ -41,7 +41,7 @@ def conversion(waves):
     current = -vector(waves, "i(vdda)")
     average = measure.mean(time, current, started, finished)
 
-    charge = measure.first_crossing(time, vector(waves, CHARGE_N), half, "fall", after=started)
+    charge = measure.first_crossing(time, vector(waves, CHARGE_START), half, "fall", after=started)
     trip = measure.first_crossing(time, vector(waves, TRIP), half, "rise", after=charge)
     fraction = measure.fractional_cycles(time, vector(waves, CLOCK), half, charge, trip)
 
@@ -85,7 +85,7 @@ def startup(waves):
     time = waves["time"]
     half = float(vector(waves, "vdda")[-1]) / 2
     started = measure.first_crossing(time, vector(waves, "start"), half, "rise")
-    charge = measure.first_crossing(time, vector(waves, CHARGE_N), half, "fall", after=started)
+    charge = measure.first_crossing(time, vector(waves, CHARGE_START), half, "fall", after=started)
 
     edges = measure.crossings(time, vector(waves, CLOCK), half, "rise")
     edges = edges[edges > started]

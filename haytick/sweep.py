@@ -56,14 +56,23 @@ def main(argv):
         print(f"error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
 
+    # The steps run side by side, one ngspice thread each, so that a sweep takes
+    # about as long as one conversion and does not trail the rest of the sign-off run.
+    runs = []
     for stem, override in STEPS[argv[1]]:
         path = folder / f"{stem}.sp"
         path.write_text(deck_for(stem, override, header, netlist, folder))
-        with open(folder / f"{stem}.log", "w") as log:
-            finished = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if finished.returncode != 0:
+        log = open(folder / f"{stem}.log", "w")
+        runs.append((path, stem, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+
+    failed = False
+    for path, stem, log, process in runs:
+        if process.wait() != 0:
             print(f"error: ngspice failed on {path}, see {stem}.log", file=sys.stderr)
-            return 1
+            failed = True
+        log.close()
+    if failed:
+        return 1
     return bench.main(["bench", argv[1], str(folder)])
 
 

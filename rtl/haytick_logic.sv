@@ -83,7 +83,10 @@ module haytick_logic (
             code <= code + 12'd1;
 
     // SWITCHES
+    // The charge switch is on for the whole run, and the reset switch alone starts
+    // the charge. Switched together, the step on R_d coupled into the bias through
+    // the common-centroid array and moved the bias current 1.3% at the charge start.
     assign rst_sw = ~charging;
-    assign chg_n  = ~charging;
+    assign chg_n  = ~run;
 
 endmodule

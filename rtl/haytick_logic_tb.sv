@@ -64,7 +64,7 @@ module haytick_logic_tb;
             edges_while_idle++;
     end
 
-    always @(negedge chg_n) begin
+    always @(negedge rst_sw) begin
         edges_at_charge = edges_in_run;
         code_at_charge = code;
         charge_phases++;
@@ -73,8 +73,8 @@ module haytick_logic_tb;
     always @(posedge trip_model)
         trip_rise_ns = $realtime;
 
-    always @(rst_sw or chg_n)
-        #0.001 if (rst_sw !== chg_n)
+    always @(run or chg_n)
+        #0.001 if (chg_n !== ~run)
             switch_mismatches++;
 
     always @(posedge trip_model)
@@ -174,7 +174,7 @@ module haytick_logic_tb;
         convert(2.0, finished);
         check_code("code at 2 pF", finished);
         check("reset phase of 20 edges", edges_at_charge == RESET_EDGES,
-            $sformatf("chg_n fell at edge %0d", edges_at_charge));
+            $sformatf("rst_sw fell at edge %0d", edges_at_charge));
         check("done set and run low after a conversion", done === 1'b1 && run === 1'b0,
             $sformatf("done %b, run %b", done, run));
         held = code;
@@ -215,7 +215,7 @@ module haytick_logic_tb;
         pulse_start();
         #60;
         pulse_start();
-        wait (chg_n === 1'b0);
+        wait (rst_sw === 1'b0);
         #200;
         pulse_start();
         wait_done(finished);
@@ -226,7 +226,7 @@ module haytick_logic_tb;
 
         // Reset in the middle of a conversion
         pulse_start();
-        wait (chg_n === 1'b0);
+        wait (rst_sw === 1'b0);
         #200;
         rst_n = 1'b0;
         #1;
@@ -296,7 +296,7 @@ module haytick_logic_tb;
             $sformatf("code %0d when the charge began", code_at_charge));
 
         // Whole-run monitors
-        check("rst_sw and chg_n move together", switch_mismatches == 0,
+        check("charge switch on exactly while run is high", switch_mismatches == 0,
             $sformatf("%0d mismatches", switch_mismatches));
         check("comparator low while run is low", trips_while_idle == 0,
             $sformatf("%0d trips while idle", trips_while_idle));

@@ -185,10 +185,13 @@ module haytick_model (
     endfunction
 
     // SENSOR NODE
+    // The node charges while the charge switch is on and the reset switch is off.
+    wire charging = !chg_n && !rst_sw;
+
     function automatic real csense_now();
         if (rst_sw)
             return residue_v;
-        if (!chg_n)
+        if (charging)
             return vdd_v - (vdd_v - charge_from_v)
                 * $exp(-($realtime - charge_start_ns) * 1e-9 / tau_s());
         return csense_v;
@@ -199,19 +202,16 @@ module haytick_model (
         csense_v = residue_v;
     end
 
+    always @(negedge rst_sw)
+        csense_v = residue_v;
+
     always @(posedge chg_n) begin
         csense_v = csense_now();
         charge_count++;
     end
 
-    // The logic moves rst_sw and chg_n on the same edge. The reset switch leaves
-    // the residue when it opens, and the charge start waits one delta for it.
-    always @(negedge rst_sw)
-        csense_v = residue_v;
-
-    always @(negedge chg_n) begin
-        #0;
-        charge_from_v = rst_sw ? residue_v : csense_v;
+    always @(posedge charging) begin
+        charge_from_v = csense_v;
         charge_start_ns = $realtime;
         charge_count++;
         fork
@@ -222,7 +222,7 @@ module haytick_model (
     // COMPARATOR
     task automatic schedule_trip(input int count, input real wait_ns);
         #(wait_ns);
-        if (count == charge_count && run && !chg_n && !rst_sw)
+        if (count == charge_count && run && charging)
             trip = 1'b1;
     endtask
 

@@ -1,7 +1,9 @@
 .subckt delay_gen vdda vss chg_n rst_sw rd_top csense
 
 * CHARGE SWITCH
-XMC rd_top chg_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ; under 1.2 kohm at slow, 0.5% of R_d
+* The switch stays on through the whole conversion, so its gate charge and the step on R_d
+* come at start, not when the reset switch opens.
+XMC rd_top chg_n vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8 ; under 300 ohm at slow, 0.1% of R_d
 
 * RESET SWITCH
 XMR csense rst_sw vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; under 500 ohm at slow, small drain on csense

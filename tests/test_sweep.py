@@ -31,3 +31,19 @@ def test_outside_signoff_it_stops(monkeypatch, capsys):
 
 def test_unknown_sweep_stops(capsys):
     assert sweep.main(["sweep", "nokit"]) == 2
+
+
+def test_one_failed_step_fails_the_sweep(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text('#!/bin/sh\ncase "$2" in *1p08*) exit 1;; esac\nexit 0\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    assert sweep.main(["sweep", "supply"]) == 1
+    error = capsys.readouterr().err
+    assert "supply_1p08.sp" in error
+    assert "supply_1p20" not in error

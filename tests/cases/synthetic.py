@@ -67,7 +67,7 @@ def conversion(code=1234, vdd=1.2, period=4e-9, start=20e-9, charge_edges=8, tri
         "v(start)": step(time, start, vdd),
         "v(done)": step(time, done, vdd),
         "v(xdut.clk_b)": square(time, period, first_edge, vdd),
-        "v(xdut.chg_n)": step(time, charge + 0.1e-9, vdd, rise=False),
+        "v(xdut.rst_sw)": step(time, charge + 0.1e-9, vdd, rise=False),
         "v(xdut.trip)": step(time, trip, vdd),
     }
     for bit in range(12):
@@ -84,7 +84,7 @@ def conversion(code=1234, vdd=1.2, period=4e-9, start=20e-9, charge_edges=8, tri
 
 def startup(tau=10e-9, start=20e-9, charge_at=100e-9, period=4e-9, first_edge=3e-9, overshoot=0.0,
             vdd=1.2, stop=1.1e-6):
-    """Unit currents settling exponentially from zero after start, a clock and chg_n.
+    """Unit currents settling exponentially from zero after start, a clock and rst_sw.
 
     Without overshoot the currents come within 1% of their final value tau * ln(100) after
     start. With overshoot, a decaying bump that peaks at that height one tau after start is added.
@@ -98,7 +98,7 @@ def startup(tau=10e-9, start=20e-9, charge_at=100e-9, period=4e-9, first_edge=3e
         "v(vdda)": np.full_like(time, vdd),
         "v(start)": step(time, start, vdd),
         "v(xdut.clk_b)": square(time, period, start + first_edge, vdd),
-        "v(xdut.chg_n)": step(time, charge_at, vdd, rise=False),
+        "v(xdut.rst_sw)": step(time, charge_at, vdd, rise=False),
         "i(vsense_n)": -10e-6 * shape,
         "i(vsense_p)": 10e-6 * shape,
     }

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CSENSE ?= 2p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/haytick_logic.vvp
-GDS := build/layout/rarray.gds build/layout/bias.gds
+GDS := build/layout/rarray.gds build/layout/bias.gds build/layout/vco.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -50,7 +50,7 @@ blocks:
 # The core cells and their pictures in doc/
 layout: $(GDS)
 
-$(GDS) &: layout/core.py spice/bias.spice
+$(GDS) &: layout/core.py spice/bias.spice spice/vco.spice
 	klayout -zz -r layout/core.py
 
 model datasheet:

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from collections import Counter, namedtuple
@@ -178,29 +179,15 @@ def rarray(layout):
     return cell
 
 
-# BIAS
-# Rows from the bottom. A token is a device of the schematic, a range of devices (XMbr1-7), the
-# parts of one device (XMfoot*5) or a dummy, sized as its nearest device (-) or as a named one
-# (-XMnb). A device named in k places is drawn as k parallel parts. A bar is a substrate or
-# well tap, and each transistor row also ends in one. Caps joined by + are stacked on one vss
-# plate. A row that starts with ^ is flipped and sends its leads up.
-BIAS_ROWS = [
-    "^ XMd1-8 XMtg*2 | XMbr1-7",
-    "XMbc*7 XMbn1-6 | XMbqs_n XMbns_n XMgbs XMgboff XMbxoff XMfoot*5 XMie_n",
-    "XMbq1-7 XMbk1-6 | XMbq8-14 XMbqs_p*2 XMbns_p*2 XMbqoff",
-    "^ - XMpass XMrep XMpc XMrc XMrc XMpc XMrep XMpass - | - XMn1 XMn2 - XMvbnoff XMrcoff XMri_n"
-    " XMna_n1 XMna_n2 XMpi_n",
-    "^ XMt0 XMt1 | - XM1 XM2 XM2 XM1 - XMtgd*2 XMgbsd -XMnb XMnb XMno - | XMgoff XMtoff XMpd_n XMpdb_n"
-    " XMgcoff XMgi_n XMga_n1 XMga_n2 XMgp_n",
-    "- XMq1 XMk1 XMk2 XMq2 - XMbxp -XMpac XMpac XMpa XMpb XMpbc - XMgbpd XMgbp | XMvbpoff XMie_p XMtsw"
-    " XMrsw XMri_p XMna_p1 XMna_p2 XMpi_p XMpd_p XMpdb_p | XMgsw XMgi_p XMga_p1 XMga_p2 XMgp_p XMdsw*2",
-    "XRt1-3 XRrc XRgc XRd1-5 XCrc+XCc+XCgc",
-]
-SCHEMATIC = "spice/bias.spice"
-BIAS_PORTS = ["vdda", "vss", "en", "v23", "x", "div_bot", "vbp", "vbn"]
+# DEVICE ROWS
+# Rows from the bottom. A token is a device of the schematic, a range of devices (XMbr1-7) or of
+# stages (X1-5.XMp), the parts of one device (XMfoot*5) or a dummy, sized as its nearest device
+# (-) or as a named one (-XMnb). A device named in k places is drawn as k parallel parts. A bar
+# is a substrate or well tap, and each transistor row also ends in one. Caps joined by + are
+# stacked on one vss plate. A row that starts with ^ is flipped and sends its leads up. A token
+# >net leads that net down to the cell's lower edge on Metal1, a token @x puts the next element's
+# left edge at x um, and a token named in blocks is a cell drawn apart whose pins sit on its lower edge.
 RAIL = {"n": "vss", "p": "vdda"}
-LOOP = ["pa", "pb", "nb", "x", "tail", "sp", "sr"]   # nets of the OTA loop, kept short
-FAR_GATES = ["XM1", "XM2"]   # keeps the input lead away from the mirror node of its own device
 
 LEAD = 0.21         # Metal1 lead, Via1 plus 0.01 each side
 THIN_LEAD = 0.16    # loop nets, widened to LEAD at the via
@@ -216,20 +203,45 @@ WELL = 1.3          # the nBuLay that the deck grows 1 um inside the NWell cover
 # up or down to the channel on that side, and no column crosses a solid element.
 Element = namedtuple("Element", "width margin height depth pins draw solid")
 
+# Loop nets get narrow tracks nearest their rows and columns with no neighbour. Far and turned
+# devices are named here, merged nets are described in draw_rows. Nets of an equal group run
+# across the whole cell in every channel that they share, and as loop nets they keep a free
+# track beside each.
+Floorplan = namedtuple("Floorplan", "rows ports loop far turned merged equal blocks")
 
-def read_schematic(path):
-    devices = {}
+
+def read_schematic(path, top):
+    subckts, body = {}, None
     for line in open(path):
         fields = re.split(r"[$;]", line)[0].split()
-        if fields and fields[0].startswith("X"):
-            nets = [field for field in fields[1:] if "=" not in field]
-            params = dict(field.split("=") for field in fields if "=" in field)
-            sizes = {key: float(value.rstrip("u")) for key, value in params.items()}
-            devices[fields[0]] = (nets[-1], nets[:-1], sizes)
+        if fields[:1] == [".subckt"]:
+            body = subckts[fields[1]] = (fields[2:], [])
+        elif fields[:1] == [".ends"]:
+            body = None
+        elif fields and fields[0].startswith("X") and body:
+            body[1].append(fields)
+
+    devices = {}
+
+    def flatten(name, prefix, nets):
+        for fields in subckts[name][1]:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            local = [nets.get(node, prefix + node) for node in nodes[:-1]]
+            if nodes[-1] in subckts:
+                flatten(nodes[-1], f"{prefix}{fields[0]}.", dict(zip(subckts[nodes[-1]][0], local)))
+            else:
+                params = dict(field.split("=") for field in fields if "=" in field)
+                sizes = {key: float(value.rstrip("u")) for key, value in params.items()}
+                devices[prefix + fields[0]] = (nodes[-1], local, sizes)
+
+    flatten(top, "", {port: port for port in subckts[top][0]})
     return devices
 
 
 def expand(token):
+    stages = re.fullmatch(r"X(\d+)-(\d+)\.(\S+)", token)
+    if stages:
+        return [f"X{n}.{stages[3]}" for n in range(int(stages[1]), int(stages[2]) + 1)]
     span = re.fullmatch(r"(\D+)(\d+)-(\d+)", token)
     if span:
         return [f"{span[1]}{n}" for n in range(int(span[2]), int(span[3]) + 1)]
@@ -237,29 +249,41 @@ def expand(token):
     return [name] * int(count or 1)
 
 
-def transistor(kind, nets, w, l, far=False):
+def transistor(kind, nets, w, l, far=False, turned=False):
+    # Under 0.3 um the PCell draws a dog bone, with full contact squares and a shorter poly end.
+    # A turned device has its source and drain on the far side of its row, its gate likewise.
     drain, gate, source = nets[:3]
-    width = l + 0.68
-    centre = 0.34 + l / 2
+    bone = w < 0.3
+    height = max(w, 0.3)
+    width = l + (0.74 if bone else 0.68)
+    centre = (0.37 if bone else 0.34) + l / 2
     dummy = drain == gate == source
     far = far or l < SHORT
-    edge = w if far else 0.0
-    out = 1 if far else -1
+    top = far != turned
+    edge = height if top else 0.0
+    out = 1 if top else -1
+    poly_end = 0.105 if bone else 0.18
 
     def draw(cell, x, y, s):
-        place(cell, f"{kind}mos", {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": 1}, x, y, s < 0)
+        params = {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": 1}
+        if turned:
+            place(cell, f"{kind}mos", params, x, y + s * height, s > 0)
+        else:
+            place(cell, f"{kind}mos", params, x, y, s < 0)
         pad = max(l, 0.3) / 2
         base, step = y + s * edge, s * out
-        box(cell, GATPOLY, x + centre - pad, base + step * 0.18, x + centre + pad, base + step * 0.48)
+        box(cell, GATPOLY, x + centre - pad, base + step * poly_end, x + centre + pad, base + step * 0.48)
         box(cell, CONT, x + centre - 0.08, base + step * 0.25, x + centre + 0.08, base + step * 0.41)
         if dummy:
             box(cell, METAL1, x + 0.07, base - step * 0.1, x + 0.23, base + step * 0.46)
             box(cell, METAL1, x + 0.07, base + step * 0.2, x + centre + LEAD / 2, base + step * 0.46)
 
-    pins = [(0.15, 0, source, False), (width - 0.15, 0, drain, False)]
+    lift = 0.1 if bone else 0   # the bone's Metal1 starts 20 nm inside the diffusion
+    leads = height - lift if turned else lift
+    pins = [(0.15, leads, source, turned), (width - 0.15, leads, drain, turned)]
     if not dummy:
-        pins.append((centre, edge + out * 0.2, gate, far))
-    return Element(width, SPACING / 2, w + (0.48 if far else 0), 0 if far else 0.48, pins, draw, False)
+        pins.append((centre, edge + out * 0.2, gate, top))
+    return Element(width, SPACING / 2, height + (0.48 if top else 0), 0 if top else 0.48, pins, draw, False)
 
 
 def tap(kind):
@@ -303,21 +327,49 @@ def capacitors(caps):
     return Element(plates[-1][4] + 0.82, 0.6, height, 0, pins, draw, True)
 
 
-def bias_row(plan, devices, parts):
+def exit_lead(net):
+    def draw(cell, x, y, s):
+        box(cell, METAL1, x, 0, x + LEAD, y)
+
+    return Element(LEAD, 0.2, 0, 0, [(LEAD / 2, 0, net, True)], draw, False)
+
+
+def block(cell, exits, nets):
+    frame = cell.dbbox()
+
+    def draw(parent, x, y, s):
+        parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - frame.left, y - frame.bottom)))
+
+    # The width is rounded so that copies repeat on the column pitch.
+    width = math.ceil((frame.width() + 1.2) / TRACK_PITCH - 1e-6) * TRACK_PITCH - 1.2
+    pins = [(x - frame.left, -frame.bottom, nets[net], False) for x, net in exits]
+    return Element(width, 0.6, frame.height(), 0, pins, draw, True)
+
+
+def device_row(plan, devices, parts, floorplan):
     flip = plan[:1] == ["^"]
     plan = plan[flip:]
     mos = {devices[name][0][-4] for name in plan if devices.get(name, ("rhigh",))[0].endswith("mos")}
     kind = mos.pop() if len(mos) == 1 else None
     elements, sides = [], {}
-    for index, name in enumerate(["|"] + plan + ["|"] if kind else plan):
+    order = ["|"] + plan + ["|"] if kind else plan
+    if kind and plan[0][0] == "@":
+        order[:2] = order[1::-1]   # the row's own offset goes ahead of its first tap
+    for index, name in enumerate(order):
         if name == "|":
             elements.append(tap(kind))
+        elif name in floorplan.blocks:
+            elements.append(floorplan.blocks[name])
+        elif name[0] == ">":
+            elements.append(exit_lead(name[1:]))
+        elif name[0] == "@":
+            elements.append(float(name[1:]))
         elif name[0] == "-":
-            real = [other for other in range(len(plan)) if plan[other][0] not in "-|"]
+            real = [other for other in range(len(plan)) if plan[other][0] not in "-|@"]
             name = name[1:] or plan[min(real, key=lambda other: (abs(other - index + 1), other))]
             w, l = devices[name][2]["w"] / parts[name], devices[name][2]["l"]
             elements.append(transistor(kind, [RAIL[kind]] * 3, w, l))
-        elif "+" in name:
+        elif "+" in name or devices[name][0] == "cap_cmim":
             caps = [devices[cap] for cap in name.split("+")]
             elements.append(capacitors([(nets[0], params["w"], params["l"]) for _, nets, params in caps]))
         else:
@@ -329,28 +381,36 @@ def bias_row(plan, devices, parts):
                 sides.update({high: True, low: False})
                 elements.append(resistor(low, high, params["w"], params["l"]))
             else:
-                far = name in FAR_GATES
-                elements.append(transistor(kind, nets, params["w"] / parts[name], params["l"], far))
+                far, turned = name in floorplan.far, name in floorplan.turned
+                elements.append(transistor(kind, nets, params["w"] / parts[name], params["l"], far, turned))
 
-    placed, x = [], 0.0
+    placed, x, target = [], 0.0, None
     for element in elements:
+        if isinstance(element, float):
+            target = element
+            continue
         if placed:
             x += placed[-1][1].margin + element.margin
+        if target is not None:
+            if target < x - 1e-6:
+                raise ValueError(f"no room before {target:.2f} um in row {' '.join(plan)}")
+            x, target = target, None
         placed.append((x, element))
         x += element.width
-    above, below = max(element.height for element in elements), max(element.depth for element in elements)
+    above, below = max(element.height for _, element in placed), max(element.depth for _, element in placed)
     return kind, flip, placed, (above, below) if flip else (below, above)
 
 
-def bias(layout):
-    cell = layout.create_cell("bias")
-    devices = read_schematic(SCHEMATIC)
-    plans = [[name for token in line.split() for name in expand(token)] for line in BIAS_ROWS]
+def draw_rows(cell, devices, floorplan, inside=()):
+    # inside names the devices that the blocks hold
+    plans = [[name for token in line.split() for name in expand(token)] for line in floorplan.rows]
     parts = Counter(name for plan in plans for name in plan)
-    drawn = {part for name in parts if name[0] not in "-|^" for part in name.split("+")}
+    drawn = {part for name in parts if name[0] not in "-|^>@" and name not in floorplan.blocks
+             for part in name.split("+")} | set(inside)
     if drawn != set(devices):
-        raise ValueError(f"placement and schematic differ: {sorted(drawn ^ set(devices))}")
-    rows = [bias_row(plan, devices, parts) for plan in plans]
+        raise ValueError(f"{cell.name}: placement and schematic differ: {sorted(drawn ^ set(devices))}")
+    rows = [device_row(plan, devices, parts, floorplan) for plan in plans]
+    loop = floorplan.loop
 
     # pins by half channel: channel c takes the up leads of row c - 1 in half 2c and the down
     # leads of row c in half 2c + 1, and each half counts its tracks from its own row
@@ -360,6 +420,20 @@ def bias(layout):
             for dx, dy, net, up in element.pins:
                 half = 2 * number + (2 if up != flip else 1)
                 halves.setdefault(half, {}).setdefault(net, []).append((x + dx, -dy if flip else dy, number))
+
+    # A merged net that both halves of a channel hold takes one track between the halves. Only
+    # merged leads then cross into that band, so theirs must clear each other.
+    middle = {}
+    for half in sorted(half for half in halves if half % 2 == 0 and half + 1 in halves):
+        both = [net for net in floorplan.merged if net in halves[half] and net in halves[half + 1]]
+        for net in both:
+            for other in both:
+                if other != net and any(abs(low[0] - high[0]) < LEAD + 0.18 for low in halves[half][net]
+                                        for high in halves[half + 1][other]):
+                    raise ValueError(f"{cell.name}: merged leads of {net} and {other} meet")
+        for net in both:
+            halves[half][net] += halves[half + 1].pop(net)
+        middle[half] = both
 
     # one Metal3 column for each net in more than one half, clear of solid elements, and a loop
     # net's column with no neighbour at the next pitch. Stretching a track costs more in a crowded half.
@@ -384,27 +458,44 @@ def bias(layout):
 
         free = [slot for slot in range(int(width / TRACK_PITCH) + 1)
                 if all(high < first or low > last for near in (slot - 1, slot, slot + 1)
-                       for first, last, loop in used.get(near, []) if near == slot or loop or net in LOOP)
+                       for first, last, narrow in used.get(near, []) if near == slot or narrow or net in loop)
                 and not any(low <= row < high and left - 0.6 < slot * TRACK_PITCH < right + 0.6
                             for row, left, right in blocked)]
+        if not free:
+            raise ValueError(f"{cell.name}: no free column for {net}")
         slot = min(free, key=cost)
-        used.setdefault(slot, []).append((low, high, net in LOOP))
+        used.setdefault(slot, []).append((low, high, net in loop))
         columns[net] = slot * TRACK_PITCH
 
     # tracks, the loop nets nearest their rows, the others first free from the left
     tracks = {}
     for half, nets in halves.items():
-        wires = []
+        extent = {}
         for net, pins in nets.items():
             xs = [x for x, *_ in pins] + ([columns[net]] if net in columns else [])
-            wires.append((net not in LOOP, min(xs), max(max(xs), min(xs) + 0.3), net))
+            extent[net] = [min(xs), max(max(xs), min(xs) + (0.43 if net in loop else 0.3))]   # Metal2 area
+        for group in floorplan.equal:
+            shared = [net for net in group if net in extent]
+            for net in shared:
+                extent[net] = [min([extent[other][0] for other in shared] + [0]),
+                               max([extent[other][1] for other in shared] + [width - TRACK])]
+        spread = {net for group in floorplan.equal for net in group}
+        wires = sorted((net not in loop, net in spread, start, end, net) for net, (start, end) in extent.items())
         slots = []
-        for _, start, end, net in sorted(wires):
+        for *_, start, end, net in wires:
+            if net in middle.get(half, []):
+                continue
             clear = end + TRACK + GAP, start - TRACK - GAP
             slot = next((n for n, taken in enumerate(slots)
                          if all(clear[0] <= first or last <= clear[1] for first, last in taken)), len(slots))
             slots[slot:slot + 1] = [(slots[slot] if slot < len(slots) else []) + [(start, end)]]
             tracks[half, net] = (slot, start, end)
+            if net in loop and any(net in group for group in floorplan.equal):
+                slots += [[] for _ in range(slot + 2 - len(slots))]
+                slots[slot + 1] = slots[slot + 1] + [(start, end)]   # kept free as a spacer
+        for net in middle.get(half, []):
+            tracks[half, net] = (len(slots), *extent[net])
+            slots.append([extent[net]])
         tracks[half] = len(slots)
 
     # rows and channels from the bottom
@@ -430,37 +521,157 @@ def bias(layout):
         if kind == "p":
             reach = max(down, up, 2.3)
             right = placed[-1][0] + placed[-1][1].width + WELL
-            box(cell, NWELL, -WELL, y - (reach if flip else WELL), right, y + (WELL if flip else reach))
+            left = placed[0][0] - WELL
+            box(cell, NWELL, left, y - (reach if flip else WELL), right, y + (WELL if flip else reach))
 
     # leads, tracks and columns
     for half, nets in halves.items():
         for net, pins in nets.items():
             level = track_y[half, net]
             _, start, end = tracks[half, net]
-            side = NARROW / 2 if net in LOOP else TRACK / 2
+            side = NARROW / 2 if net in loop else TRACK / 2
             box(cell, METAL2, start - TRACK / 2, level - side, end + TRACK / 2, level + side)
-            lead = THIN_LEAD if net in LOOP else LEAD
+            lead = THIN_LEAD if net in loop else LEAD
+            vias = []
             for x, dy, number in pins:
                 edge = base_y[number] + dy
                 box(cell, METAL1, x - lead / 2, edge, x + lead / 2, level)
                 box(cell, METAL1, x - LEAD / 2, level - 0.145, x + LEAD / 2, level + 0.145)
-                via1(cell, x, level)
+                # Two pins closer than the via spacing share one via and a wider pad.
+                near = [other for other in vias if 0 < abs(other - x) < VIA + 0.22]
+                if near:
+                    box(cell, METAL1, near[0] - LEAD / 2, level - 0.145, x + LEAD / 2, level + 0.145)
+                else:
+                    via1(cell, x, level)
+                    vias.append(x)
             if net in columns:
                 via2(cell, columns[net], level)
     for net, x in columns.items():
         levels = [track_y[half, net] for half in spans[net]]
-        side = NARROW / 2 if net in LOOP else TRACK / 2
+        side = NARROW / 2 if net in loop else TRACK / 2
         box(cell, METAL3, x - side, min(levels) - TRACK / 2, x + side, max(levels) + TRACK / 2)
 
     # ports on their lowest track
-    for port in BIAS_PORTS:
+    for port in floorplan.ports:
         half = min(spans[port])
         label(cell, METAL2, port, tracks[half, port][1], track_y[half, port])
+    return rows
+
+
+# BIAS
+BIAS = Floorplan(
+    rows=[
+        "^ XMd1-8 XMtg*2 | XMbr1-7",
+        "XMbc*7 XMbn1-6 | XMbqs_n XMbns_n XMgbs XMgboff XMbxoff XMfoot*5 XMie_n",
+        "XMbq1-7 XMbk1-6 | XMbq8-14 XMbqs_p*2 XMbns_p*2 XMbqoff",
+        "^ - XMpass XMrep XMpc XMrc XMrc XMpc XMrep XMpass - | - XMn1 XMn2 - XMvbnoff XMrcoff XMri_n"
+        " XMna_n1 XMna_n2 XMpi_n",
+        "^ XMt0 XMt1 | - XM1 XM2 XM2 XM1 - XMtgd*2 XMgbsd -XMnb XMnb XMno - | XMgoff XMtoff XMpd_n XMpdb_n"
+        " XMgcoff XMgi_n XMga_n1 XMga_n2 XMgp_n",
+        "- XMq1 XMk1 XMk2 XMq2 - XMbxp -XMpac XMpac XMpa XMpb XMpbc - XMgbpd XMgbp | XMvbpoff XMie_p XMtsw"
+        " XMrsw XMri_p XMna_p1 XMna_p2 XMpi_p XMpd_p XMpdb_p | XMgsw XMgi_p XMga_p1 XMga_p2 XMgp_p XMdsw*2",
+        "XRt1-3 XRrc XRgc XRd1-5 XCrc+XCc+XCgc",
+    ],
+    ports=["vdda", "vss", "en", "v23", "x", "div_bot", "vbp", "vbn"],
+    loop=["pa", "pb", "nb", "x", "tail", "sp", "sr"],   # OTA loop, kept short
+    far=["XM1", "XM2"],   # keeps the input lead away from the mirror node of its own device
+    turned=[],
+    merged=[],
+    equal=[],
+    blocks={},
+)
+
+
+def bias(layout):
+    cell = layout.create_cell("bias")
+    draw_rows(cell, read_schematic("spice/bias.spice", "bias"), BIAS)
+    return cell
+
+
+# VCO
+# Each stage holds its cascodes, switches, restore and C_L, and the five are copies of one cell,
+# so every ring node and phase sees the same wiring. The starve units of all five stages stand in
+# two rows beside the local diode, all in one orientation.
+VCO_SCHEMATIC = "spice/vco.spice"
+STAGE = Floorplan(
+    rows=[
+        ">vdda >vss >vbp >vbnl >vbpc >vbnc >sp1 >sn1 >g >q >c >o >ph",
+        "XMnc XMnw XMnd XMbn XMrt XMrn XMqn XMhn",
+        "^ XMpc XMpw XMpd XMbp XMrs XMrp XMqp XMhp",
+        "XCl",
+    ],
+    ports=[],
+    loop=["c", "o"],   # the ramp node and the starved restore output
+    far=[],
+    turned=["XMrt", "XMrs"],   # the restore output meets the next gates between the rows
+    merged=["o"],
+    equal=[],
+    blocks={},
+)
+# The cascodes stay in the stages, since the switch nodes follow the ramp near mid-rail and any
+# wire on them adds to C_L by an amount that depends on the supply.
+STAGE_UNITS = ["XMp", "XMn"]   # drawn with the local diode
+UNIT_ROWS = [
+    "- Xbias.XMlnc Xbias.XMln X1-5.XMn - | Xbias.XMgn Xbias.XMhn",
+    "^ - Xbias.XMlpc Xbias.XMlp X1-5.XMp - | Xbias.XMhp Xbias.XMgp",
+]
+VCO_PORTS = ["vdda", "vss", "en", "vbp", "vbn", "ph1", "ph2", "ph3", "ph4", "ph5"]
+STAGES = [f"X{n}" for n in range(1, 6)]
+
+
+def vco(layout):
+    stage = layout.create_cell("vco_stage")
+    local = read_schematic(VCO_SCHEMATIC, "vco_stage")
+    inner = {name: device for name, device in local.items() if name not in STAGE_UNITS}
+    rows = draw_rows(stage, inner, STAGE)
+    exits = [(x + element.pins[0][0], element.pins[0][2]) for x, element in rows[0][2]]
+
+    # stage copies and their nets
+    cell = layout.create_cell("vco")
+    devices = read_schematic(VCO_SCHEMATIC, "vco")
+    ports = open(VCO_SCHEMATIC).read().split(".subckt vco_stage ")[1].split("\n")[0].split()
+    blocks = {}
+    for line in open(VCO_SCHEMATIC):
+        fields = line.split()
+        if fields[:1] and fields[0] in STAGES:
+            nets = dict(zip(ports, fields[1:-1]))
+            nets.update({net: f"{fields[0]}.{net}" for _, net in exits if net not in nets})
+            blocks[fields[0]] = block(stage, exits, nets)
+    inside = [f"{name}.{device}" for name in STAGES for device in inner]
+
+    # reset devices, each drain under its own stage's lead
+    pin_x = {}
+    for number, name in enumerate(STAGES):
+        element = blocks[name]
+        for dx, _, net, _ in element.pins:
+            pin_x[net] = number * (element.width + 2 * element.margin) + dx
+    reset = {"n": [], "p": []}
+    for name in sorted(devices, key=lambda name: pin_x.get(devices[name][1][0], 0)):
+        model, nets, params = devices[name]
+        if re.fullmatch(r"XM[ro]\d", name):
+            left = pin_x[nets[0]] - (params["l"] + 0.68 - 0.15)
+            reset[model[-4]] += [f"@{left:.3f}", name, "|"]
+    rows = [" ".join(["^ XMen"] + reset["n"]), " ".join(["^ XMep"] + reset["p"]), " ".join(STAGES)]
+
+    # unit rows centred under the ring, so that the sp and sn leads of the outer stages are alike
+    ring = len(STAGES) * (blocks["X1"].width + 2 * blocks["X1"].margin)
+    parts = Counter(name for line in UNIT_ROWS for token in line.split() for name in expand(token))
+    for line in reversed(UNIT_ROWS):
+        flip, plan = line[:2] == "^ ", [name for token in line.split() for name in expand(token)]
+        _, _, placed, _ = device_row(plan, devices, parts, STAGE)
+        middle = (ring - placed[-1][0] - placed[-1][1].width) / 2
+        rows.insert(0, f"{'^ ' if flip else ''}@{middle:.3f} {line[2:] if flip else line}")
+
+    ring_nets = [f"q{n}" for n in range(1, 6)]
+    nodes = [f"{kind}{n}" for kind in "co" for n in range(1, 6)]
+    floorplan = Floorplan(rows, VCO_PORTS, loop=nodes + ring_nets, far=[], turned=[], merged=nodes, equal=[ring_nets],
+                          blocks=blocks)
+    draw_rows(cell, devices, floorplan, inside)
     return cell
 
 
 # MAIN
-for draw in (rarray, bias):
+for draw in (rarray, bias, vco):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"

@@ -34,14 +34,6 @@ XMqn q o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; half of the PMOS
 XMhp ph o vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1   ; phase output, same load on o as q
 XMhn ph o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; half of the PMOS
 
-* WIRE ESTIMATES
-Cwc c vss 2f
-Cwsp sp vss 0.5f
-Cwsn sn vss 0.5f
-Cwo o vss 0.5f
-Cwq q vss 1.5f   ; to the next stage
-Cwph ph vss 1f
-
 .ends vco_stage
 
 .subckt vco_bias vdda vss vbp vbn vbpc vbnl vbnc
@@ -61,11 +53,6 @@ XMgn vbpc vbn vss vss sg13_lv_nmos w=1u l=1u ng=1   ; about I_b/4 from the vbn l
 XMgp vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=3u ng=1   ; low density, P unit V_SD 0.3 to 0.5 V
 XMhp vbnc vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1   ; I_b/4
 XMhn vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=4u ng=1   ; low density, N unit V_DS 0.2 to 0.4 V
-
-* WIRE ESTIMATES
-Cwbpc vbpc vss 5f   ; gate line across the five stages
-Cwbnl vbnl vss 5f
-Cwbnc vbnc vss 5f
 
 .ends vco_bias
 
@@ -101,11 +88,5 @@ XMo2 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; restore output of a hig
 XMo3 o3 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; as XMo1
 XMo4 o4 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; as XMo2
 XMo5 o5 en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1   ; as XMo1
-
-* WIRE ESTIMATES
-Cwen en vss 2f
-Cwenb enb vss 2f
-Cwbp vbp vss 10f   ; gate line across the five stages
-Cwbn vbn vss 5f
 
 .ends vco

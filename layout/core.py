@@ -72,14 +72,13 @@ def save(layout, cell):
 # RARRAY
 # Active rows from the top, inside a ring of dummy units. Each letter names a string and the
 # number gives the unit's place along it. D is R_d, P and Q are the two halves of R_b and T is
-# the divider. The odd D and T counts leave D3 and T1 as the one pair that is not
-# point-symmetric about the centre.
+# the divider. Every unit has its partner point-symmetric about the centre.
 PLAN = [
-    "D11 T9 D10 Q2 T2 D9 T1 T6 Q1 D8 T5 D7",
-    "D1  T8 D2  P1 T7 D3 D4 T3 P2 D5 T4 D6",
+    "D12 T12 D11 T11 Q2 D8 T8 T7 D7 T4 Q1 D4 T3 D3",
+    "D1  T1  D2  P1  T2 D5 T5 T6 D6 P2 T9 D9 T10 D10",
 ]
 STRINGS = {"D": ("rd_top", "csense"), "P": ("vdda", "x"), "Q": ("vdda", "x"), "T": ("vdda", "div_bot")}
-TAPS = {"T3": "v23"}
+TAPS = {"T4": "v23"}
 PORTS = ["vdda", "vss", "rd_top", "csense", "x", "v23", "div_bot"]
 
 UNIT = {"w": "2u", "l": "28u", "b": "0"}

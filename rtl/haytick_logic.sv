@@ -13,7 +13,7 @@ module haytick_logic (
     output logic        done
 );
 
-    localparam logic [4:0]  RESET_LAST = 5'd19;
+    localparam logic [4:0]  RESET_LAST = 5'd13;
     localparam logic [11:0] CODE_FULL  = 12'hfff;
 
     logic request;     // toggles on an accepted start edge

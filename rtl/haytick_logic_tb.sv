@@ -3,7 +3,7 @@
 
 module haytick_logic_tb;
 
-    localparam int RESET_EDGES = 20;
+    localparam int RESET_EDGES = 14;
     localparam int LATENCY = 2;          // synchroniser stages that count past the trip
     localparam int CODE_FULL = 4095;
     localparam real EDGE_MARGIN_NS = 0.002;
@@ -173,7 +173,7 @@ module haytick_logic_tb;
         check_code("code at 1 pF", finished);
         convert(2.0, finished);
         check_code("code at 2 pF", finished);
-        check("reset phase of 20 edges", edges_at_charge == RESET_EDGES,
+        check("reset phase of 14 edges", edges_at_charge == RESET_EDGES,
             $sformatf("rst_sw fell at edge %0d", edges_at_charge));
         check("done set and run low after a conversion", done === 1'b1 && run === 1'b0,
             $sformatf("done %b, run %b", done, run));

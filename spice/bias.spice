@@ -5,7 +5,7 @@ XMie_p en_b en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the idle clam
 XMie_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half of the en_b inverter
 
 * DIVIDER FOOTER
-XMfoot div_bot en vss vss sg13_lv_nmos w=20u l=0.13u ng=1   $ under 60 ohm at slow, 0.1% of 176 kohm
+XMfoot div_bot en vss vss sg13_lv_nmos w=20u l=0.13u ng=1   $ under 60 ohm at slow, 0.03% of 234 kohm
 
 * OTA TAIL
 XMtsw tr0 en_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1   $ series switch, small drop at 4 uA

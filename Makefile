@@ -6,7 +6,7 @@ GDS := build/layout/rarray.gds build/layout/bias.gds build/layout/vco.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl typ corners test pytest signoff blocks layout model datasheet clean
+.PHONY: all rtl typ corners schematic test pytest signoff blocks layout logic flow model datasheet clean
 
 all: rtl
 
@@ -25,17 +25,17 @@ corners: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The ring's configuration extracts nothing, so it runs beside the others, which
-# share build/extracted and run one after another.
-ALONE := signoff/vco.toml
+# The converter's run is the longest, so the cell configurations run beside it,
+# one after another on two cores.
+LONG := signoff/haytick.toml
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; \
-	signoff run $(ALONE) > build/logs/alone.log 2>&1 & alone=$$!; \
-	for config in $(filter-out $(ALONE),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	signoff run $(LONG) > build/logs/haytick.log 2>&1 & long=$$!; \
+	for config in $(filter-out $(LONG),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; signoff run -j 2 $$config || status=1; \
 	done; \
-	wait $$alone || status=1; \
-	echo "== signoff run $(ALONE)"; cat build/logs/alone.log; \
+	wait $$long || status=1; \
+	echo "== signoff run $(LONG)"; cat build/logs/haytick.log; \
 	exit $$status
 
 test: pytest signoff
@@ -53,8 +53,25 @@ layout: $(GDS)
 $(GDS) &: layout/core.py spice/bias.spice spice/vco.spice
 	klayout -zz -r layout/core.py
 
-model datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2
+# The logic bench with its reset test, and the OpenROAD flow of the logic
+logic: rtl
+	$(PYTHON) -m haytick.logic
+
+flow:
+	$(PYTHON) -m haytick.flow
+
+# Model fit, agreement and sweep at one corner: make model CORNER=slow
+model: rtl layout
+	signoff sim signoff/haytick.toml model --corner $(CORNER)
+
+# Every converter row on the schematics, for the datasheet's schematic column
+schematic: rtl
+	signoff sim signoff/haytick.toml convert sensitivity supply temperature bias_loop startup \
+	  --schematic --samples 0 --out build/signoff/haytick-schematic
+
+# From the last make corners, make schematic and the cell sign-off runs
+datasheet:
+	$(PYTHON) -m haytick.datasheet
 
 clean:
 	rm -rf build

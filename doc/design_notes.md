@@ -71,6 +71,9 @@ A second designer's ring D6 (C_L 34.6 fF, restore starved at I_b/8 with 0.35 um 
 ## Converter
 
 - **Reset phase of 16 cycles.** With 8 reset cycles the charge phase began before the bias had settled at every corner. The bias of record settles within 1% 57 to 72 ns after start in the converter (`signoff run signoff/haytick.toml`, startup bench). The reset phase is now 16 cycles, which leaves 17.6 ns of margin at typ and 85.8 ns at slow, but -6.8 ns at fast, where the VCO runs at 2.34 ns a cycle. More cycles would push the slow conversion time (973 ns with 16) past 1000 ns while the VCO is slow at slow.
+- **Bias kicked at the charge start.** With rarray and bias extracted, the startup row read -24.3 ns at typ (`signoff sim signoff/haytick.toml startup --corner typ`), while the schematic run of the same bench read +73.4 ns (`--schematic`). The unit currents had settled within 1% 45 ns after start in both, but on the extracted core they dipped 1.3% for about 20 ns right after the charge phase began, so the last excursion came after the charge start. The charge switch and the reset switch moved together, and rd_top stepped from 0 to VDD. In the extracted array the R_d units couple 2.2 fF into x and 1.7 fF into v23, with another 5.7 fF into the divider and R_b units, so the step kicked the bias loop. The boost overshoot that the pending list had blamed is over by 50 ns. Fix: chg_n now follows run, so the charge switch is on for the whole conversion and the reset switch alone starts the charge. The R_d string then sits at its charging levels through the reset phase, with 5 uA through the reset switch and about 3 mV on csense. The same typical run then read +73.4 ns on the extracted core.
+- **Charge switch.** The 4u/0.13u charge switch was near 640 ohm at slow, 0.3% of R_d, and its change over supply reaches the code (DR24). It is now 16u/0.13u in eight fingers, under 300 ohm at slow. Its larger gate charge now comes at the start of the run, not at the charge start.
+- **R_d of 12 units and a reset phase of 14 cycles.** With the slow ring (133 MHz at slow), the code at 2 pF was 96 at slow and the sensitivity 48 codes/pF at fast, both under their limits, while the slow conversion took 944 ns. On the extracted core with the kick removed, the bias settles within 1% 50.7, 65.6 and 47.9 ns after start at typ, slow and fast, so 20 reset cycles were far more than needed. R_d grew from 11 to 12 units and the reset phase fell to 14 cycles. The array is now 12 R_d units, 4 R_b units and a divider of 4 over 8 units, 28 units in two rows of 14 with every unit's partner point-symmetric about the centre, and the divider draws 5.1 uA instead of 7 uA. Runs on the extracted rarray and bias, with the ring on its schematic (`signoff sim signoff/haytick.toml convert --corner typ,slow,fast` and `startup` in a copy of the tree before the ring was drawn): code 119, 105 and 115, conversion time 681, 959 and 450 ns, and start-up margins of 39.3, 76.7 and 13.6 ns at typ, slow and fast. R_d of 13 units would give about 1014 ns at slow even with 12 reset cycles.
 - **Supply and temperature steps.** The first supply and temperature decks stepped vdd and temperature with alterparam and reset inside one deck. After reset, d_cosim reported 0 of its 4 inputs and 16 outputs, and every step failed. Each step is now its own ngspice run (`haytick/sweep.py`), with the sign-off header and cells and one override line.
 - **Bias current ripple.** In the converter the VCO edges kick vbp and vbn, and the current of a sense unit swings by about 20% within a cycle at typical. The start-up figure therefore compares means over whole clock periods with the mean of the last 40 periods.
 

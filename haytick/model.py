@@ -28,6 +28,10 @@ RING_PERIODS_MIN = 5
 SLOPE_SPAN = 1e-9
 EDGE = 100e-12
 GEAR = ".option method=gear reltol=1e-4"
+# With the extracted rarray and bias, the clock deck's operating point fails at slow
+# (timestep too small at csense) unless every node has a shunt. 1 Tohm draws 1 pA, about
+# a millionth of the R_d current at the tap.
+SHUNT = ".option rshunt=1e12"
 
 
 # A stop when breakpoint also prints "tran simulation interrupted", so that line alone
@@ -85,7 +89,7 @@ def core(ring):
     return lines
 
 
-def deck(title, header, netlist, body, control, options=(GEAR,)):
+def deck(title, header, netlist, body, control, options=(SHUNT, GEAR)):
     return "\n".join([
         title,
         f".include {header}",
@@ -123,7 +127,7 @@ def clock_deck(header, netlist):
     ]
     # The ring runs with the converter deck's own tolerances. Gear at reltol 1e-4 takes
     # three times as long and moves f_clk by 0.1% at slow.
-    return deck("Haytick model fit, clock of the running ring", header, netlist, body, control, options=())
+    return deck("Haytick model fit, clock of the running ring", header, netlist, body, control, options=(SHUNT,))
 
 
 def run_wave(rising):
@@ -496,8 +500,9 @@ def main(argv):
         return 2
 
     # The transistor converter runs beside the block decks, one ngspice each.
-    converter = start_convert(folder, header, netlist)
+    converter = None
     try:
+        converter = start_convert(folder, header, netlist)
         values, ramps = fit(folder, header, netlist, supply)
         params_path = folder / "model.params"
         write_parameters(params_path, values)
@@ -508,7 +513,7 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
-        if converter.poll() is None:
+        if converter is not None and converter.poll() is None:
             converter.kill()
             converter.wait()
 

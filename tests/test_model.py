@@ -305,6 +305,15 @@ def test_outside_signoff_it_stops(monkeypatch, capsys):
     assert "run this through signoff" in capsys.readouterr().err
 
 
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert model.main(["model"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
 def test_block_decks_include_header_and_cells():
     text = model.ramp_deck("/h/header.spice", "/h/cells.spice", 2e-12, "ramp_2p", VDD, 120e-9)
     lines = text.splitlines()

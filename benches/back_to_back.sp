@@ -2,7 +2,7 @@ Haytick two conversions of 2 pF back to back
 .include ../spice/haytick.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include fixture.spice
-.param csense=2p tstart=20n retrigger=1
+.param csense=2p tstart=40n retrigger=1
 .option xtrtol=3
 
 * The second start follows the first done by about 20 ns. The run is long enough for two

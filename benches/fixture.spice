@@ -1,6 +1,7 @@
 * SUPPLIES
-* Constant unless a deck ramps them up from vinit over tramp.
-.param vinit={vdd} tramp=1n trst=1n retrigger=0
+* Both ramp up from 0 V over 10 ns. An idle operating point at full supply failed at ss and
+* -20 C (gmin and source stepping both gave up), while the one at 0 V always converges.
+.param vinit=0 tramp=10n trst=12n retrigger=0
 Vdda vdda 0 pwl(0 {vinit} {tramp} {vdd})
 Vddd vddd 0 pwl(0 {vinit} {tramp} {vdd})
 

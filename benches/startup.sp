@@ -2,7 +2,7 @@ Haytick bias start-up from idle
 .include ../spice/haytick.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include fixture.spice
-.param csense=10p tstart=20n
+.param csense=10p tstart=40n
 .option xtrtol=3
 
 * SENSE UNITS
@@ -20,7 +20,8 @@ Esense_p sense_p vdp xdut.vbp 0 1
 .save time v(vdda) v(start) v(xdut.clk_b) v(xdut.rst_sw) i(vsense_n) i(vsense_p)
 
 .control
-tran 50p 1.1u
+* 0.7 us holds over 80 clock periods at slow, twice the 40 of the settled mean.
+tran 50p 0.7u
 write startup.raw
 .endc
 

@@ -18,7 +18,6 @@ RAMP_CAPS_PF = [1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 10.0]
 SWEEP_FROM_PF = 1.0
 SWEEP_TO_PF = 10.0
 RESOLUTION_FF = 0.01
-RESET_CYCLES = 20
 FREEZE_CYCLES = 2  # trip synchroniser, then rst_sw closes
 
 RUN_AT = 10e-9
@@ -278,6 +277,14 @@ def residue(waves, moment):
     return measure.value_at(waves["time"], bench.vector(waves, "csense"), moment)
 
 
+def reset_cycles(text):
+    """Clock cycles of the reset phase, from RESET_LAST of the logic's RTL."""
+    match = re.search(r"RESET_LAST\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise ModelError("the logic RTL gives no RESET_LAST")
+    return int(match.group(1)) + 1
+
+
 # INL
 
 def inl(transitions):
@@ -424,7 +431,7 @@ def fit(folder, header, netlist, supply):
     # Each charge begins where the reset phase of a conversion would end, so the bias,
     # the comparator and the R_d line have had the same time to settle.
     period = 1.0 / clock_fit["fclk_hz"]
-    reset_phase = clock_fit["t_first_s"] + RESET_CYCLES * period
+    reset_phase = clock_fit["t_first_s"] + reset_cycles(RTL[0].read_text()) * period
     charge_at = RUN_AT + reset_phase
     caps = [value * 1e-12 for value in RAMP_CAPS_PF]
     ramps = []

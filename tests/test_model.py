@@ -120,6 +120,13 @@ def test_ramp_missing_a_vector_fails():
         model.ramp(waves)
 
 
+def test_reset_phase_length_comes_from_the_rtl():
+    assert model.reset_cycles("    localparam logic [4:0]  RESET_LAST = 5'd19;\n") == 20
+    assert model.reset_cycles("localparam logic [4:0] RESET_LAST=5'd13;") == 14
+    with pytest.raises(model.ModelError, match="RESET_LAST"):
+        model.reset_cycles("localparam RESET_COUNT = 20;")
+
+
 # CHARGE FIT
 
 def test_charge_fit_recovers_resistance_and_parasitic():

@@ -42,6 +42,7 @@ test: pytest signoff
 
 # Block benches, outside the sign-off rows: make blocks CORNER=slow
 CORNER ?= typ
+JOBS ?= 8
 blocks:
 	signoff sim benches/blocks/vco.toml vco_supply --corner $(CORNER)
 	signoff sim benches/blocks/comp.toml comp_ramps --corner $(CORNER)
@@ -67,7 +68,7 @@ model: rtl layout
 # Every converter row on the schematics, for the datasheet's schematic column
 schematic: rtl
 	signoff sim signoff/haytick.toml convert sensitivity supply temperature bias_loop startup \
-	  --schematic --samples 0 --out build/signoff/haytick-schematic
+	  --schematic --samples 0 -j $(JOBS) --out build/signoff/haytick-schematic
 
 # From the last make corners, make schematic and the cell sign-off runs
 datasheet:

@@ -4,11 +4,11 @@ Haytick is a reference-free capacitance-to-digital converter IP for IHP SG13G2. 
 
     code = f_clk t_charge = (m / k) (R_d / R_b) ((C_s + C_p) / C_L) u ln(1/u),   u = 1/3
 
-Here m is the ring stage current over I_b, k = T_clk I / (C_L VDD) is 1 for an ideal stage that ramps C_L to mid-supply in each half clock period, and R_d / R_b = 11. The ring runs at a fifth of the counter clock. Its ten ramps per period are each about 2 ns at typ, and the output buffer combines the five restored phases into one clock with five rising edges per ring period.
+Here m is the ring stage current over I_b, k = T_clk I / (C_L VDD) is 1 for an ideal stage that ramps C_L to mid-supply in each half clock period, and R_d / R_b = 12. The ring runs at a fifth of the counter clock. Its ten ramps per period are each about 2 ns at typ, and the output buffer combines the five restored phases into one clock with five rising edges per ring period.
 
 ## Block diagram
 
-    start, rst_n                 rarray: R_d 11 units, R_b 4 units, divider 3 over 6 units
+    start, rst_n                 rarray: R_d 12 units, R_b 4 units, divider 4 over 8 units
         |                          | rd_top, csense        | vdda, x         | v23      | div_bot
         v                          v                       v                 v          v
     +---------+ chg_n, rst_sw  +-----------+  csense  +------------+  v23  +---------------------+
@@ -28,7 +28,7 @@ Here m is the ring stage current over I_b, k = T_clk I / (C_L VDD) is 1 for an i
 | code[11:0] | output | result, valid while done is high |
 | done | output | set when a code is latched, cleared by the next start |
 
-A start edge sets run. The bias, divider, comparator and ring power up, and the combined clock drives the logic through 20 reset cycles while the reset switch holds csense at vss. The charge phase then counts clock cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. outbuf gates the clock with a latch that is open only while the combined clock is low, and its latched enable (ring_en) resets the ring. The bias and ring current stay on while run or ring_en is high, so the ring always delivers the low phase that stops it. The counter saturates at 4095.
+A start edge sets run. The bias, divider, comparator and ring power up, the charge switch closes, and the combined clock drives the logic through 14 reset cycles while the reset switch holds csense at vss. The charge phase begins when the reset switch opens and counts clock cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. The charge switch stays on for the whole run, so that the step on R_d comes at start and not at the charge start, where it kicked the bias through the array. outbuf gates the clock with a latch that is open only while the combined clock is low, and its latched enable (ring_en) resets the ring. The bias and ring current stay on while run or ring_en is high, so the ring always delivers the low phase that stops it. The counter saturates at 4095.
 
 ## Results
 
@@ -71,8 +71,9 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 
 - `signoff`, the project's sign-off command. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and Icarus Verilog.
-- The IHP SG13G2 kit under `PDK_ROOT` (models, sg13g2_stdcell SPICE netlist, KLayout PCells and DRC deck).
+- The IHP SG13G2 kit under `PDK_ROOT` (models, sg13g2_stdcell SPICE netlist and Liberty, KLayout PCells and DRC deck).
 - KLayout for `make layout`, and Magic and Netgen, which `signoff` uses for extraction and LVS.
+- OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, and OpenSTA, for the logic's flow.
 - Python 3 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Use
@@ -80,23 +81,28 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 | Command | What it does |
 |---|---|
 | `make typ CSENSE=2p` | one conversion at typical (tt, 1.2 V, 27 C), prints the code and the conversion time |
-| `make corners` | `signoff run signoff/haytick.toml`: every row at every corner and the 30-seed mismatch run |
+| `make corners` | `signoff run signoff/haytick.toml`: every row at every corner, the model, the logic bench and flow, the 30-seed mismatch run and the planted faults |
+| `make schematic` | the converter rows on the schematics alone, into `build/signoff/haytick-schematic/` |
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` (the test command of CI) |
+| `make model CORNER=slow` | the model bench at one corner: fit, agreement at 2 pF and the 1 to 10 pF sweep |
+| `make logic`, `make flow` | the logic's self-checking bench and reset test, and its OpenROAD flow at 2.2 ns |
 | `make blocks CORNER=slow` | the ring, comparator and bias block benches at one corner |
-| `make layout` | draws rarray and bias from the kit's PCells (`layout/core.py`) into `build/layout/` and writes their pictures in `doc/` |
+| `make layout` | draws rarray, bias and vco from the kit's PCells (`layout/core.py`) into `build/layout/` and writes their pictures in `doc/` |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and the results table above from the last `make corners`, `make schematic` and cell sign-off runs |
 
-CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive number stops with an error, and a value outside 1 to 10 pF runs with a note. `make model` and `make datasheet` stop with a message, because those parts are not built yet. `signoff sim benches/runs.toml powerup` and `back_to_back` run a conversion straight after power-up and two conversions back to back, outside CI.
+CSENSE takes a SPICE number (2p, 2pF or 2e-12). A value that is not a positive number stops with an error, and a value outside 1 to 10 pF runs with a note. `make datasheet` stops with an error when a run it reads is missing. `signoff sim benches/runs.toml powerup` and `back_to_back` run a conversion straight after power-up and two conversions back to back, outside CI.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `haytick` |
-| `rtl/` | the conversion control and counter in SystemVerilog |
+| `rtl/` | the conversion control and counter, the real-number model of the analog core, and their testbenches |
+| `flow/` | the OpenROAD flow settings and constraints of the logic |
 | `benches/` | the converter benches of the sign-off rows, and `runs.toml` for the power-up and back-to-back runs |
-| `layout/` | `core.py`, the script that draws the core cells |
-| `haytick/` | raw-file reader, waveform measurements, bench figures, the sweep runner and `make typ` |
-| `signoff/` | the converter's configuration, one analog configuration for each core cell (rarray, bias, vco), the locked limits copied from the project lock, and the pending list |
 | `benches/blocks/` | block benches, with the configurations that run them through `signoff sim` |
-| `doc/` | design review table, design notes, and the layout pictures that `make layout` writes |
-| `tests/` | pytest tests; `tests/cases/` holds the waveforms they write |
+| `layout/` | `core.py`, the script that draws the core cells |
+| `haytick/` | raw-file reader, waveform measurements, bench figures, the sweep runner, the model fit, the logic and flow commands, `make typ` and the datasheet writer |
+| `signoff/` | the converter's configuration, one analog configuration for each core cell (rarray, bias, vco), the locked limits copied from the project lock, and the pending list |
+| `doc/` | datasheet, design review table, design notes, and the layout pictures that `make layout` writes |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs they write, and `tests/faults/` the planted faults |

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. Nothing was simulated in
 that review. A second review of the changed plan added DR16 to DR19, and a
-review of the plan and the specification added R2-1 and R2-2, and a review of the changed plan after the first cut added DR20 to DR24. The status
+review of the plan and the specification added R2-1 and R2-2, a review of the changed plan after the first cut added DR20 to DR24, and a review of the changes that moved the charge switch, R_d, the divider and the reset phase added DR25 to DR30. The status
 column gives the state of the schematic first cut and names the run behind it.
 
 .. list-table::
@@ -145,4 +145,34 @@ column gives the state of the schematic first cut and names the run behind it.
      - The drift budgets assumed one LSB at code 167, but the lowest code at 2 pF is 121 at slow.
      - moderate
      - Budgets of 2.17% over supply, 3.17% over temperature and 1.17% for the model. Charge switch under 300 ohm at slow.
-     - ``supply_change`` and ``temperature_change`` rows. The charge switch of the first cut (638 ohm at slow) was not resized this session. Open.
+     - ``supply_change`` and ``temperature_change`` rows. The charge switch is now 16u/0.13u in eight fingers, under 300 ohm at slow. The supply row still misses through the ring.
+   * - DR25
+     - With R_d of 12 units and the ring at 133 MHz at slow, the sensitivity at slow is about 47.5 codes/pF. A larger R_d cannot close it, because 13 units take the slow conversion to about 1032 ns.
+     - serious
+     - A ring of at least 147 MHz at slow (about 225 MHz at typ) with 12 units. Not done, since the ring's clock rate is tied to its supply error.
+     - ``sensitivity`` row at slow. Open, pending.
+   * - DR26
+     - The drawn ring ran at 0.64 of its schematic rate (131 against 204 MHz at typ), so on the extracted core the code at 2 pF, the sensitivity and the slow conversion time all miss.
+     - serious
+     - Shorter ring-node wires, then C_L and the stage current sized on the extracted netlist.
+     - ``vco_supply`` in ``signoff run signoff/vco.toml`` and every converter row on the extracted core. See the design notes for the state of the redraw.
+   * - DR27
+     - On the extracted ring the cap_cmim share of a ring node is 55 to 64%, under the plan's 85%, so the code follows wire and device capacitance.
+     - moderate
+     - The same redraw as DR26, with the share read from the extraction.
+     - Extraction of the ring node capacitances. Open.
+   * - DR28
+     - The fast clock is 1.57 times the typical one where the plan's passives predict 1.71, so k at fast is about 8% off typ, and that share is not split into supply, temperature and process.
+     - moderate
+     - Split the error on the ring bench over supply and temperature at fast before any resizing.
+     - ``vco_supply`` at fast and ``temperature_change`` at fast. Not split yet.
+   * - DR29
+     - The lowest code at 2 pF of about 107 at slow makes one LSB 0.93%, which leaves 2.07% of the supply budget against 2.13% allocated.
+     - minor
+     - Recompute the budgets from the measured slow code, or a faster ring (DR25).
+     - ``supply_change`` row. Open.
+   * - DR30
+     - Every converter bench now starts 30 ns after a supply ramp from 0 V, so no bench starts from an idle state that settled over a long time, and the cause of the failed idle operating point at ss and -20 C is not known.
+     - moderate
+     - Find the node that stops the idle operating point and give every disabled analog node a level on run or ring_en.
+     - Not run. The back-to-back bench (second conversion after 20 ns idle) is the nearest case.

@@ -588,84 +588,350 @@ def bias(layout):
 
 
 # VCO
-# Each stage holds its cascodes, switches, restore and C_L, and the five are copies of one cell,
-# so every ring node and phase sees the same wiring. The starve units of all five stages stand in
-# two rows beside the local diode, all in one orientation.
+# The stage cell has its own drawing, an NMOS row below a PMOS row with each gate pair joined in poly
+# across the channel between them, so that o and c never leave that channel. The reset devices differ
+# from stage to stage, so the ring cell places them into a gap of the rows. The starve units of all
+# five stages stand in two rows beside the local diode.
 VCO_SCHEMATIC = "spice/vco.spice"
-STAGE = Floorplan(
-    rows=[
-        ">vdda >vss >vbp >vbnl >vbpc >vbnc >sp1 >sn1 >g >q >c >o >ph",
-        "XMnc XMnw XMnd XMbn XMrt XMrn XMqn XMhn",
-        "^ XMpc XMpw XMpd XMbp XMrs XMrp XMqp XMhp",
-        "XCl",
-    ],
-    ports=[],
-    loop=["c", "o"],   # the ramp node and the starved restore output
-    far=[],
-    turned=["XMrt", "XMrs"],   # the restore output meets the next gates between the rows
-    merged=["o"],
-    equal=[],
-    blocks={},
-)
-# The cascodes stay in the stages, since the switch nodes follow the ramp near mid-rail and any
-# wire on them adds to C_L by an amount that depends on the supply.
 STAGE_UNITS = ["XMp", "XMn"]   # drawn with the local diode
 UNIT_ROWS = [
-    "- Xbias.XMlnc Xbias.XMln X1-5.XMn - | Xbias.XMgn Xbias.XMhn",
-    "^ - Xbias.XMlpc Xbias.XMlp X1-5.XMp - | Xbias.XMhp Xbias.XMgp",
+    "- Xbias.XMlnc Xbias.XMln X1-5.XMn - | Xbias.XMgn Xbias.XMhn | XMen",
+    "^ - Xbias.XMlpc Xbias.XMlp X1-5.XMp - | Xbias.XMhp Xbias.XMgp | XMep",
 ]
+UNIT_PLAN = Floorplan([], [], [], [], [], [], [], {})
 VCO_PORTS = ["vdda", "vss", "en", "vbp", "vbn", "ph1", "ph2", "ph3", "ph4", "ph5"]
 STAGES = [f"X{n}" for n in range(1, 6)]
+FLOOR = ["X1", "X5", "X2", "X4", "X3"]   # no hop longer than two pitches
+
+METAL4, VIA3, VIA4 = (50, 0), (49, 0), (66, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+
+# Columns from the left: NMOS, PMOS (each with its nets left and right) and the space before the
+# column. None is the gap for the reset devices, whose drain is on the left, c or o by stage.
+COLUMNS = [
+    ("XMbn", ("vss", "gb"), "XMbp", ("vdda", "gb"), 0.6),
+    ("XMnd", ("vdda", "sn"), "XMpd", ("sp", "vss"), 0.34),
+    ("XMnc", ("sn1", "sn"), "XMpc", ("sp1", "sp"), 0.79),   # room for the vss and sp1 columns
+    ("XMnw", ("sn", "c"), "XMpw", ("sp", "c"), 0.34),
+    ("XMrn", ("vss", "rb"), "XMrp", ("vdda", "ra"), 0.34),
+    ("XMrt", ("rb", "o"), "XMrs", ("ra", "o"), 0.34),
+    (None, ("drain", "vss"), None, ("drain", "vdda"), 0.34),
+    ("XMqn", ("vss", "q"), "XMqp", ("vdda", "q"), 0.74),   # pSD apart, room for en
+    ("XMhn", ("vss", "ph"), "XMhp", ("vdda", "ph"), 0.34),
+]
+CHANNEL = 1.5       # NMOS top to PMOS bottom, two lanes of Metal2
+
+
+def device(cell, kind, w, l, gate, y, below=False):
+    """Places a MOS with its gate's left edge at gate, its active from y up (or down to y)."""
+    bone = w < 0.3
+    height = max(w, 0.3)
+    origin = gate - (0.37 if bone else 0.34)
+    base = y - height if below else y
+    place(cell, f"{kind}mos", {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": 1}, origin, base)
+    width = l + (0.74 if bone else 0.68)
+    return origin + 0.15, origin + width - 0.15, base, base + height
+
+
+def contact(cell, gate, l, edge, side, x):
+    """Gate contact at x, 0.33 beyond the active edge on side +1 (up) or -1 (down)."""
+    y = edge + side * 0.33
+    box(cell, GATPOLY, gate, edge, gate + l, y)
+    box(cell, GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, METAL1, x - 0.105, y - side * 0.13, x + 0.105, y + side * 0.33)
+    return y
+
+
+def stack(cell, x, y, low, high, flat=False):
+    """Vias from Metal low to Metal high (1 to 5) at x, y, with pads of minimum area between."""
+    wide, tall = (0.52, 0.29) if flat else (0.29, 0.52)
+    for level in range(low, high + 1):
+        if level == 1:
+            box(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        elif level in (low, high):
+            box(cell, METALS[level - 1], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        else:
+            box(cell, METALS[level - 1], x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
+        if level < high:
+            box(cell, VIAS[level - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def lane(cell, layer, x1, x2, y):
+    """A minimum-width line with room for a via at either end."""
+    box(cell, layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+
+
+def stage_cell(layout, devices, reset):
+    cell = layout.create_cell("vco_stage")
+    size = {name: (params["w"], params["l"]) for name, (_, _, params) in devices.items()}
+    low_n = max([size[n][0] for n, *_ in COLUMNS if n] + [reset["n"]])
+    top_n = low_n + 1.16                 # active tops of the NMOS row
+    bottom_p = top_n + CHANNEL           # active bottoms of the PMOS row
+    lane_o, lane_c = top_n + 0.48, bottom_p - 0.48
+    high_p = max([size[p][0] for _, _, p, *_ in COLUMNS if p] + [reset["p"]])
+    rail = bottom_p + high_p + 1.1
+
+    # devices, nets checked against the schematic
+    strips, gates, right = {}, {}, {"n": 0.0, "p": 0.0}
+    for name_n, nets_n, name_p, nets_p, space in COLUMNS:
+        x = max(right["p"] + space, right["n"] + space - 0.04)   # the PMOS gap sets pSD
+        kinds = [("n", name_n, nets_n), ("p", name_p, nets_p)]
+        bone = any(name and size[name][0] < 0.3 for _, name, _ in kinds)
+        gate = x + (0.37 if bone else 0.34)
+        for kind, name, nets in kinds:
+            w, l = size[name] if name else (reset[kind], 0.13)
+            if name:
+                drain, _, source = devices[name][1][:3]
+                if {drain, source} != set(nets):
+                    raise ValueError(f"vco_stage: {name} joins {drain} and {source}, drawn as {nets}")
+                left, far, low, high = device(cell, kind, w, l, gate, top_n if kind == "n" else bottom_p, kind == "n")
+            else:
+                origin = gate - (0.37 if w < 0.3 else 0.34)
+                left, far = origin + 0.15, origin + l + (0.74 if w < 0.3 else 0.68) - 0.15
+                low, high = (top_n - max(w, 0.3), top_n) if kind == "n" else (bottom_p, bottom_p + max(w, 0.3))
+            strips[kind, name or "slot"] = (left, far, low, high)
+            gates[kind, name or "slot"] = (gate, l)
+            right[kind] = far + 0.15
+    x = max(right.values())
+    slot = strips["n", "slot"][0] - 0.15
+
+    def strip(kind, name, side):
+        left, far, low, high = strips[kind, name]
+        return (left, far)[side], low, high
+
+    # gate pairs joined across the channel
+    pads = {}
+    for name_n, _, name_p, _, _ in COLUMNS:
+        if not name_n or size[name_n][1] >= SHORT:
+            continue
+        gate, l = gates["n", name_n]
+        box(cell, GATPOLY, gate, top_n, gate + l, bottom_p)
+        offset = l / 2 if name_n == "XMnd" else -0.11   # clear of the drain lead
+        if name_n == "XMrt":
+            pads[name_n] = (gate + offset, contact(cell, gate, l, bottom_p, -1, gate + offset))
+        else:
+            pads[name_n] = (gate + offset, contact(cell, gate, l, top_n, 1, gate + offset))
+
+    # drains across the channel
+    for name_n, name_p, side in (("XMbn", "XMbp", 1), ("XMnw", "XMpw", 1), ("XMrt", "XMrs", 1),
+                                 ("XMqn", "XMqp", 1), ("XMhn", "XMhp", 1)):
+        lower, upper = strip("n", name_n, side)[0], strip("p", name_p, side)[0]
+        box(cell, METAL1, min(lower, upper) - 0.08, top_n - 0.05, max(lower, upper) + 0.08, bottom_p + 0.05)
+    gb = strip("n", "XMbn", 1)[0]
+    gb_pad, gb_y = pads["XMnd"]
+    box(cell, METAL1, gb - 0.08, gb_y - 0.13, gb_pad, gb_y + 0.13)
+
+    # lanes: g and o low in the channel, c high
+    c_drain, o_drain = strip("n", "XMnw", 1)[0], strip("n", "XMrt", 1)[0]
+    g_pads = [pads["XMbn"][0], pads["XMnw"][0]]
+    o_pads = [pads["XMqn"][0], pads["XMhn"][0]]
+    lane(cell, METAL2, g_pads[0], g_pads[1], lane_o)
+    lane(cell, METAL2, o_drain, o_pads[1], lane_o)
+    lane(cell, METAL2, c_drain, strips["n", "slot"][0], lane_c)
+    for at in g_pads + o_pads:
+        via1(cell, at, lane_o)
+    stack(cell, o_drain, lane_o, 1, 2)
+    stack(cell, c_drain, lane_c, 1, 2)
+    via1(cell, pads["XMrt"][0], lane_c)
+
+    # sn, sp, rb and ra over the rows
+    for kind, ends, nets in (("n", top_n - 0.25, [("XMnd", 1), ("XMnc", 1), ("XMnw", 0)]),
+                             ("p", bottom_p + 0.25, [("XMpd", 0), ("XMpc", 1), ("XMpw", 0)]),
+                             ("n", top_n - 0.25, [("XMrt", 0), ("XMrn", 1)]),
+                             ("p", bottom_p + 0.25, [("XMrs", 0), ("XMrp", 1)])):
+        xs = [strip(kind, name, side)[0] for name, side in nets]
+        lane(cell, METAL2, min(xs), max(xs), ends)
+        for at in xs:
+            stack(cell, at, ends, 1, 2, flat=True)
+
+    # leads to the lower edge, which are the cell's pins, and up to the vdda rail
+    exits = []
+    for name, side, net in (("XMbn", 0, "vss"), ("XMnd", 0, "vdda"), ("XMnc", 0, "sn1"), ("slot", 1, "vss"),
+                            ("XMrn", 0, "vss"), ("XMqn", 0, "vss"), ("XMhn", 0, "vss"), ("XMhn", 1, "ph")):
+        at, low, _ = strip("n", name, side)
+        box(cell, METAL1, at - LEAD / 2, 0, at + LEAD / 2, low + 0.05)
+        exits.append((at, net))
+    for name, side in (("XMbp", 0), ("slot", 1), ("XMrp", 0), ("XMqp", 0), ("XMhp", 0)):
+        at, _, high = strip("p", name, side)
+        box(cell, METAL1, at - 0.08, high - 0.05, at + 0.08, rail)
+    box(cell, METAL1, 0, rail - 0.15, x, rail + 0.15)
+
+    # long gates: NMOS leads straight down, PMOS over Metal3 columns
+    for name_n, name_p, net_n, net_p in (("XMnc", "XMpc", "vbnc", "vbpc"), ("XMrn", "XMrp", "vbnl", "vbp")):
+        gate, l = gates["n", name_n]
+        low = contact(cell, gate, l, strips["n", name_n][2], -1, gate + l / 2)
+        box(cell, METAL1, gate + l / 2 - 0.105, 0, gate + l / 2 + 0.105, low)
+        exits.append((gate + l / 2, net_n))
+        gate, l = gates["p", name_p]
+        high = contact(cell, gate, l, strips["p", name_p][3], 1, gate + l / 2)
+        column = gate + l / 2 + 0.5
+        box(cell, METAL1, min(column, gate + l / 2) - 0.105, high - 0.1, max(column, gate + l / 2) + 0.105, high + 0.2)
+        stack(cell, column, high + 0.05, 1, 3)
+        box(cell, METAL3, column - 0.1, 0.1, column + 0.1, high + 0.2)
+        stack(cell, column, 0.3, 1, 3)
+        box(cell, METAL1, column - 0.105, 0, column + 0.105, 0.45)
+        exits.append((column, net_p))
+
+    # reset gates: enb down, en over Metal2 past the vdda lead to a Metal3 column
+    slot_gate = gates["n", "slot"][0]
+    box(cell, METAL1, slot_gate - 0.215, 0, slot_gate + 0.005, strips["n", "slot"][2] - 0.46)
+    exits.append((slot_gate - 0.11, "enb"))
+    en_column = slot + 1.15
+    en_y = strips["p", "slot"][3] + 0.48
+    via1(cell, slot_gate - 0.11, en_y)
+    box(cell, METAL2, slot_gate - 0.255, en_y - 0.145, en_column, en_y + 0.145)
+    stack(cell, en_column, en_y, 2, 3, flat=True)
+    box(cell, METAL3, en_column - 0.1, 0.1, en_column + 0.1, en_y + 0.1)
+    stack(cell, en_column, 0.3, 1, 3)
+    box(cell, METAL1, en_column - 0.105, 0, en_column + 0.105, 0.45)
+    exits.append((en_column, "en"))
+
+    # vdda and vss columns beside the dump devices, vss also to C_L
+    vdda_x, vss_x = strip("n", "XMnd", 0)[0], strip("p", "XMpd", 1)[0]
+    stack(cell, vdda_x, 0.3, 1, 3)
+    box(cell, METAL3, vdda_x - 0.1, 0.1, vdda_x + 0.1, rail + 0.1)
+    stack(cell, vdda_x, rail, 1, 3)
+    pd_top = strips["p", "XMpd"][3]
+    box(cell, METAL1, vss_x - 0.08, pd_top - 0.05, vss_x + 0.08, pd_top + 0.5)
+    stack(cell, vss_x, pd_top + 0.4, 1, 3)
+    box(cell, METAL1, vss_x - 0.105, 0, vss_x + 0.105, 0.45)
+    stack(cell, vss_x, 0.3, 1, 3)
+    box(cell, METAL3, vss_x - 0.1, 0.1, vss_x + 0.1, pd_top + 0.5)
+    exits.append((vss_x, "vss"))
+
+    # sp1 over a Metal3 column, jogging in Metal2 onto the cascode source
+    sp1_x, sp1_strip = strip("p", "XMpc", 0)[0] - 0.45, strip("p", "XMpc", 0)[0]
+    sp1_y = bottom_p + 1.5
+    box(cell, METAL1, sp1_x - 0.105, 0, sp1_x + 0.105, 0.45)
+    stack(cell, sp1_x, 0.3, 1, 3)
+    box(cell, METAL3, sp1_x - 0.1, 0.1, sp1_x + 0.1, sp1_y + 0.2)
+    stack(cell, sp1_x, sp1_y, 2, 3)
+    box(cell, METAL2, sp1_x, sp1_y - 0.145, sp1_strip, sp1_y + 0.145)
+    stack(cell, sp1_strip, sp1_y, 1, 2)
+    exits.append((sp1_x, "sp1"))
+
+    # C_L above the switches, its top plate dropped onto the switch drains
+    w, l = size["XCl"]
+    drop_x, drop_y = c_drain, strips["p", "XMpw"][3] + 0.56
+    box(cell, METAL1, c_drain - 0.08, strips["p", "XMpw"][3] - 0.05, c_drain + 0.08, drop_y)
+    place(cell, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, drop_x, drop_y)
+    plate_y = drop_y + 0.31 + 0.25
+    left = drop_x - w / 2
+    place(cell, "cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, left, plate_y + 0.6)
+    box(cell, TOPMETAL1, drop_x - 0.82, drop_y, drop_x + 0.82, plate_y + 1.5)
+    tie_y = bottom_p + 2.4
+    tie_x = left - 0.6 - 0.2
+    box(cell, METAL3, vss_x - 0.1, pd_top + 0.3, vss_x + 0.1, tie_y + 0.1)
+    box(cell, METAL3, vss_x - 0.1, tie_y - 0.1, tie_x, tie_y + 0.1)
+    place(cell, "via_stack", {"b_layer": "Metal3", "t_layer": "Metal5"}, tie_x, tie_y)
+    box(cell, METAL5, tie_x, tie_y - 0.35, left, tie_y + 0.35)
+
+    # taps and well
+    place(cell, "ptap1", {"w": "1u", "l": "1u"}, strip("n", "XMbn", 0)[0] - 0.5, 0.8)
+    place(cell, "ntap1", {"w": "1u", "l": "1u"}, WELL, rail - 2.3)
+    box(cell, METAL1, WELL + 0.4, rail - 1.4, WELL + 0.6, rail)
+    box(cell, NWELL, 0, top_n + 0.7, x + 0.31, rail + 0.5)
+
+    # ring hop ends: q from its drains, g from its lane, both up to Metal4
+    q_x = strip("n", "XMqn", 1)[0]
+    stack(cell, q_x, lane_c, 1, 4, flat=True)
+    g_x = g_pads[1]
+    stack(cell, g_x, lane_o, 2, 4)
+
+    frame = {"top_n": top_n, "bottom_p": bottom_p, "lanes": (lane_o, lane_c), "slot": slot, "q": q_x, "g": g_x,
+             "o": strip("p", "XMrs", 1)[0]}
+    return cell, sorted(exits), frame
+
+
+def reset_devices(cell, devices, origin, number, frame):
+    ox, oy = origin
+    for name in (f"XMr{number}", f"XMo{number}"):
+        model, nets, params = devices[name]
+        kind = model[-4]
+        w, l = params["w"], params["l"]
+        gate = ox + frame["slot"] + (0.37 if w < 0.3 else 0.34)
+        lane = oy + frame["lanes"][1]
+        if kind == "n":
+            left, far, low, high = device(cell, "n", w, l, gate, oy + frame["top_n"], True)
+            contact(cell, gate, l, low, -1, gate - 0.11)
+            drain, start = left, high
+        else:
+            left, far, low, high = device(cell, "p", w, l, gate, oy + frame["bottom_p"])
+            contact(cell, gate, l, high, 1, gate - 0.11)
+            drain, start = left, low
+        if nets[0].startswith("o"):
+            # beside the restore drain in the same row, so o never enters the channel here
+            middle = high - 0.15 if kind == "n" else low + 0.15
+            box(cell, METAL1, ox + frame["o"] - 0.08, middle - 0.11, drain + 0.08, middle + 0.11)
+            continue
+        box(cell, METAL1, drain - 0.08, min(start, lane), drain + 0.08, max(start, lane))
+        stack(cell, drain, lane, 1, 2)
 
 
 def vco(layout):
-    stage = layout.create_cell("vco_stage")
     local = read_schematic(VCO_SCHEMATIC, "vco_stage")
     inner = {name: device for name, device in local.items() if name not in STAGE_UNITS}
-    rows = draw_rows(stage, inner, STAGE)
-    exits = [(x + element.pins[0][0], element.pins[0][2]) for x, element in rows[0][2]]
+    devices = read_schematic(VCO_SCHEMATIC, "vco")
+    resets = [name for name in devices if re.fullmatch(r"XM[ro]\d", name)]
+    reset = {kind: max(max(devices[name][2]["w"], 0.3) for name in resets if devices[name][0][-4] == kind)
+             for kind in "np"}
+    stage, exits, frame = stage_cell(layout, inner, reset)
 
     # stage copies and their nets
     cell = layout.create_cell("vco")
-    devices = read_schematic(VCO_SCHEMATIC, "vco")
     ports = open(VCO_SCHEMATIC).read().split(".subckt vco_stage ")[1].split("\n")[0].split()
     blocks = {}
     for line in open(VCO_SCHEMATIC):
         fields = line.split()
         if fields[:1] and fields[0] in STAGES:
             nets = dict(zip(ports, fields[1:-1]))
-            nets.update({net: f"{fields[0]}.{net}" for _, net in exits if net not in nets})
+            nets.update({net: net if net in ("en", "enb") else f"{fields[0]}.{net}"
+                         for _, net in exits if net not in nets})
             blocks[fields[0]] = block(stage, exits, nets)
-    inside = [f"{name}.{device}" for name in STAGES for device in inner]
+    inside = [f"{name}.{device}" for name in STAGES for device in inner] + resets
 
-    # reset devices, each drain under its own stage's lead
-    pin_x = {}
-    for number, name in enumerate(STAGES):
-        element = blocks[name]
-        for dx, _, net, _ in element.pins:
-            pin_x[net] = number * (element.width + 2 * element.margin) + dx
-    reset = {"n": [], "p": []}
-    for name in sorted(devices, key=lambda name: pin_x.get(devices[name][1][0], 0)):
-        model, nets, params = devices[name]
-        if re.fullmatch(r"XM[ro]\d", name):
-            left = pin_x[nets[0]] - (params["l"] + 0.68 - 0.15)
-            reset[model[-4]] += [f"@{left:.3f}", name, "|"]
-    rows = [" ".join(["^ XMen"] + reset["n"]), " ".join(["^ XMep"] + reset["p"]), " ".join(STAGES)]
-
-    # unit rows centred under the ring, so that the sp and sn leads of the outer stages are alike
+    # unit rows centred under the ring
     ring = len(STAGES) * (blocks["X1"].width + 2 * blocks["X1"].margin)
     parts = Counter(name for line in UNIT_ROWS for token in line.split() for name in expand(token))
+    rows = [" ".join(FLOOR)]
     for line in reversed(UNIT_ROWS):
         flip, plan = line[:2] == "^ ", [name for token in line.split() for name in expand(token)]
-        _, _, placed, _ = device_row(plan, devices, parts, STAGE)
+        _, _, placed, _ = device_row(plan, devices, parts, UNIT_PLAN)
         middle = (ring - placed[-1][0] - placed[-1][1].width) / 2
         rows.insert(0, f"{'^ ' if flip else ''}@{middle:.3f} {line[2:] if flip else line}")
-
-    ring_nets = [f"q{n}" for n in range(1, 6)]
-    nodes = [f"{kind}{n}" for kind in "co" for n in range(1, 6)]
-    floorplan = Floorplan(rows, VCO_PORTS, loop=nodes + ring_nets, far=[], turned=[], merged=nodes, equal=[ring_nets],
-                          blocks=blocks)
+    floorplan = Floorplan(rows, VCO_PORTS, loop=[], far=[], turned=[], merged=[], equal=[], blocks=blocks)
     draw_rows(cell, devices, floorplan, inside)
+
+    # reset devices into each stage's gap
+    origins = sorted((inst.dcplx_trans.disp.x, inst.dcplx_trans.disp.y) for inst in cell.each_inst()
+                     if inst.cell_index == stage.cell_index())
+    where = dict(zip(FLOOR, origins))
+    for name in STAGES:
+        reset_devices(cell, devices, where[name], name[1:], frame)
+
+    # ring hops on Metal5 below the channel. Hops that overlap take levels apart, since a
+    # neighbouring q couples straight into the load of this one.
+    lane_o, lane_c = frame["lanes"]
+    levels, hops = [], []
+    for number, source in enumerate(STAGES):
+        target = STAGES[(number + 1) % len(STAGES)]
+        start, end = where[source][0] + frame["q"], where[target][0] + frame["g"]
+        span = (min(start, end) - 1.0, max(start, end) + 1.0)
+        level = next((n for n, taken in enumerate(levels) if all(span[1] < a or b < span[0] for a, b in taken)),
+                     len(levels))
+        levels[level:level + 1] = [(levels[level] if level < len(levels) else []) + [span]]
+        hops.append((level, source, start, end))
+    pitch = (frame["top_n"] - 0.7) / max(len(levels) - 1, 1)
+    for level, source, start, end in hops:
+        y = where[source][1] + frame["top_n"] - 0.4 - pitch * level
+        target = STAGES[(STAGES.index(source) + 1) % len(STAGES)]
+        box(cell, METAL4, start - 0.1, y - 0.145, start + 0.1, where[source][1] + lane_c)
+        box(cell, METAL4, end - 0.1, y - 0.145, end + 0.1, where[target][1] + lane_o)
+        lane(cell, METAL5, start, end, y)
+        for at in (start, end):
+            box(cell, VIA4, at - VIA / 2, y - VIA / 2, at + VIA / 2, y + VIA / 2)
     return cell
 
 

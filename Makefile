@@ -65,10 +65,14 @@ flow:
 model: rtl layout
 	signoff sim signoff/haytick.toml model --corner $(CORNER)
 
-# Every converter row on the schematics, for the datasheet's schematic column
+# Every converter row on the schematics, for the datasheet's schematic column. One bench can
+# be run again on its own (make schematic BENCHES=bias_loop), and the newest figure counts.
+BENCHES ?= convert sensitivity supply temperature bias_loop startup
+empty :=
+space := $(empty) $(empty)
 schematic: rtl
-	signoff sim signoff/haytick.toml convert sensitivity supply temperature bias_loop startup \
-	  --schematic --samples 0 -j $(JOBS) --out build/signoff/haytick-schematic
+	signoff sim signoff/haytick.toml $(BENCHES) --schematic --samples 0 -j $(JOBS) \
+	  --out build/signoff/haytick-schematic-$(subst $(space),-,$(strip $(BENCHES)))
 
 # From the last make corners, make schematic and the cell sign-off runs
 datasheet:

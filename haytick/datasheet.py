@@ -14,7 +14,8 @@ from pathlib import Path
 
 from haytick import results
 
-RUNS = {"extracted": Path("build/signoff/haytick"), "schematic": Path("build/signoff/haytick-schematic")}
+RUN = Path("build/signoff/haytick")
+SCHEMATIC_RUNS = "build/signoff/haytick-schematic-*"
 BLOCKS = ["rarray", "bias", "vco"]
 PENDING = Path("signoff/pending")
 DOC = Path("doc")
@@ -43,6 +44,18 @@ def read_values(run):
                 values[record["row"], record["where"]] = float(record["value"])
             except (TypeError, ValueError) as error:
                 raise DatasheetError(f"{path}: unreadable value {record.get('value')!r}") from error
+    return values
+
+
+def read_schematic(pattern):
+    """Schematic figures of every make schematic run, the newest run's figure first."""
+    runs = sorted(Path(".").glob(pattern), key=lambda run: (run / "spec" / "values.csv").stat().st_mtime
+                  if (run / "spec" / "values.csv").is_file() else 0)
+    if not runs:
+        raise DatasheetError(f"no run matches {pattern}; run make schematic first")
+    values = {}
+    for run in runs:
+        values.update(read_values(run))
     return values
 
 
@@ -252,7 +265,7 @@ The converter works from 1.08 to 1.32 V and from -20 to 85 C with a sensor of 1 
 
 ## Performance
 
-Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml` (verdict SIGNOFF {verdict}), in which rarray, bias and vco are drawn and simulated from their extracted netlists. "Schematic" is `signoff sim signoff/haytick.toml ... --schematic --samples 0` (make schematic), with every block from its schematic. The comparator, delay generator and outbuf are schematics in both runs. The model rows come from the real-number model fitted at each corner on the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed logic. A row marked pending stands in `signoff/pending` with its reason.
+Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml` (verdict SIGNOFF {verdict}), in which rarray, bias and vco are drawn and simulated from their extracted netlists. "Schematic" is `make schematic`, which runs the converter benches through `signoff sim signoff/haytick.toml ... --schematic --samples 0` with every block from its schematic and no wire estimates in the drawn cells. Where a bench was run again on its own, its newest figure is given. The comparator, delay generator and outbuf are schematics in both runs. The model rows come from the real-number model fitted at each corner on the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed logic. A row marked pending stands in `signoff/pending` with its reason.
 
 {table}
 
@@ -286,13 +299,13 @@ def replace_results(readme, table):
 def main(argv):
     try:
         specs = results.rows(results.CONFIG)
-        extracted = read_values(RUNS["extracted"])
-        schematic = read_values(RUNS["schematic"])
-        verdict = read_verdict(RUNS["extracted"])
+        extracted = read_values(RUN)
+        schematic = read_schematic(SCHEMATIC_RUNS)
+        verdict = read_verdict(RUN)
         blocks = {name: read_verdict(Path("build/signoff") / name) for name in BLOCKS}
         pending = pending_keys()
-        code_plot(RUNS["extracted"], DOC / "datasheet_code.png")
-        drift_plot(RUNS["extracted"], DOC / "datasheet_drift.png")
+        code_plot(RUN, DOC / "datasheet_code.png")
+        drift_plot(RUN, DOC / "datasheet_drift.png")
         (DOC / "datasheet.md").write_text(document(specs, extracted, schematic, pending, verdict, blocks))
         README.write_text(replace_results(README, results_section(specs, extracted, schematic, pending)))
     except (DatasheetError, OSError, KeyError) as error:

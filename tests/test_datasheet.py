@@ -98,3 +98,21 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("# Title\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_results(readme, "table")
+
+
+def test_newest_schematic_run_wins(tmp_path, monkeypatch):
+    import os
+    monkeypatch.chdir(tmp_path)
+    old, new = tmp_path / "haytick-schematic-all", tmp_path / "haytick-schematic-bias_loop"
+    write_values(old, "row,where,value,unit,netlist\nbias_stability,fast,61,deg,schematic\ninl,typ,0.4,LSB,schematic\n")
+    write_values(new, "row,where,value,unit,netlist\nbias_stability,fast,72,deg,schematic\n")
+    os.utime(old / "spec" / "values.csv", (1000, 1000))
+    os.utime(new / "spec" / "values.csv", (2000, 2000))
+    values = datasheet.read_schematic("haytick-schematic-*")
+    assert values == {("bias_stability", "fast"): 72, ("inl", "typ"): 0.4}
+
+
+def test_no_schematic_run_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="make schematic"):
+        datasheet.read_schematic("haytick-schematic-*")

@@ -155,7 +155,10 @@ outbuf now gates the combined clock with a latch that is open while the clock is
 
 ## Core layout
 
-`make layout` runs `layout/core.py`, which draws rarray and bias from the kit's PCells. Both pass DRC on the kit's KLayout deck, LVS and capacitance extraction in `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml`, and the converter configuration simulates both extracted. The ring is not drawn yet.
+`make layout` runs `layout/core.py`, which draws rarray, bias and vco from the kit's PCells. Each passes DRC on the kit's KLayout deck, LVS and capacitance extraction in its own `signoff run signoff/CELL.toml`, and the converter configuration simulates all three extracted.
 
 - **rarray.** 14 by 4 units at a 3 um pitch. The 24 active units fill the middle two rows about one centre, with R_b exact, the lower divider exact and R_d 0.045 of a pitch off, and the outer ring of 32 dummies has both heads on the substrate ring. The charge row reads 493, 686 and 324 ns at typ, slow and fast on the extracted array. A first draw overlapped the right dummy column with the ring and failed twelve DRC rules. The wire estimates left the schematic, because ideal capacitors fail LVS. Magic extracts each rhigh body as its own net, so `rarray.wiring_fF` (458 fF) counts about 400 fF of body capacitance that the rhigh model already carries.
 - **bias.** Rows of devices read from the schematic, with the input pair ABBA between dummies, the pass and replica stacks interleaved, and the vbp diode against the vbn copy in a common centroid. The drawn cell first gave 52.9, 51.3 and 59.1 degrees of loop margin at typ, slow and fast. Ten placement and wiring changes brought that to 59.6, 58.2 and 65.0, still under 60. The cause is 5 to 11 fF on the OTA mirror nodes and x against 2 fF in the estimates. The fix was in the circuit: the dominant-pole cap grew from 0.38 to 0.54 pF (19 x 19 um), and the drawn cell then met 60 degrees at every corner, at least 63.8 (`signoff run signoff/bias.toml`).
+- **rarray, 28 units.** With R_d at 12 units and the divider at 4 over 8, the array is two rows of 14 active units, and every unit has a partner of its own string point-symmetric about the centre (`signoff run signoff/rarray.toml`, SIGNOFF PASS).
+- **vco, first draw.** Five copies of one stage cell from the shared row code, the starve units of all stages in two rows beside the local diode. DRC and LVS passed, but the extraction gave 7.0 to 7.6 fF on the starved restore output o (0.5 fF estimated), 18.8 to 20.7 fF on the next-stage drive q (1.5 fF) and 8.8 to 9.6 fF on the ramp node c (2 fF). The extracted ring ran at 131 MHz at typ against about 204 MHz on the schematic, and vco_supply read 9.42%, 17.6% and 4.75% at typ, slow and fast (`signoff run signoff/vco.toml`). The restore is starved at I_b/4, so every fF on o costs about 0.25 ns an edge. Sizing did not help: a restore starved at I_b/2 gave 163 MHz and 12.4% at typ, and doubled drive inverters on q and ph as well gave 162 MHz and 11.6% (`signoff sim signoff/vco.toml vco_supply --corner typ` on tree copies).
+- **vco, second draw.** Each stage now has its own drawing, an NMOS row under a PMOS row with every gate pair joined in poly across one channel, so o and c never leave that channel. C_L sits over the switch drains, the reset devices go into a gap of each stage, and the stages stand on the floor in the order 1 5 2 4 3 with the q hops on Metal5. The extracted wiring is 1.9 to 2.0 fF on o, 3.2 to 3.3 fF on c and 4.4 to 5.7 fF on q, and the ring runs at about 195 MHz at typ with vco_supply at 4.9% there (`signoff sim signoff/vco.toml vco_supply --corner typ`). The cap_cmim share of a ring node is still under the plan's 85% (DR27).

@@ -676,10 +676,11 @@ def stage_cell(layout, devices, reset):
     # devices, nets checked against the schematic
     strips, gates, right = {}, {}, {"n": 0.0, "p": 0.0}
     for name_n, nets_n, name_p, nets_p, space in COLUMNS:
-        x = max(right["p"] + space, right["n"] + space - 0.04)   # the PMOS gap sets pSD
         kinds = [("n", name_n, nets_n), ("p", name_p, nets_p)]
-        bone = any(name and size[name][0] < 0.3 for _, name, _ in kinds)
-        gate = x + (0.37 if bone else 0.34)
+        offset = {kind: 0.37 if (size[name][0] if name else reset[kind]) < 0.3 else 0.34 for kind, name, _ in kinds}
+        gate = right["p"] + space + offset["p"]   # pSD either merges or keeps its spacing
+        if gate - offset["n"] - right["n"] < 0.21:
+            raise ValueError(f"vco_stage: no room for {name_n}")
         for kind, name, nets in kinds:
             w, l = size[name] if name else (reset[kind], 0.13)
             if name:
@@ -696,6 +697,7 @@ def stage_cell(layout, devices, reset):
             right[kind] = far + 0.15
     x = max(right.values())
     slot = strips["n", "slot"][0] - 0.15
+    slot_gate = gates["n", "slot"][0]
 
     def strip(kind, name, side):
         left, far, low, high = strips[kind, name]
@@ -745,6 +747,7 @@ def stage_cell(layout, devices, reset):
         lane(cell, METAL2, min(xs), max(xs), ends)
         for at in xs:
             stack(cell, at, ends, 1, 2, flat=True)
+            box(cell, METAL1, at - 0.105, ends - 0.225, at + 0.105, ends + 0.225)   # area on a narrow device
 
     # leads to the lower edge, which are the cell's pins, and up to the vdda rail
     exits = []
@@ -775,7 +778,6 @@ def stage_cell(layout, devices, reset):
         exits.append((column, net_p))
 
     # reset gates: enb down, en over Metal2 past the vdda lead to a Metal3 column
-    slot_gate = gates["n", "slot"][0]
     box(cell, METAL1, slot_gate - 0.215, 0, slot_gate + 0.005, strips["n", "slot"][2] - 0.46)
     exits.append((slot_gate - 0.11, "enb"))
     en_column = slot + 1.15
@@ -840,7 +842,7 @@ def stage_cell(layout, devices, reset):
     g_x = g_pads[1]
     stack(cell, g_x, lane_o, 2, 4)
 
-    frame = {"top_n": top_n, "bottom_p": bottom_p, "lanes": (lane_o, lane_c), "slot": slot, "q": q_x, "g": g_x,
+    frame = {"top_n": top_n, "bottom_p": bottom_p, "lanes": (lane_o, lane_c), "reset_gate": slot_gate, "q": q_x, "g": g_x,
              "o": strip("p", "XMrs", 1)[0]}
     return cell, sorted(exits), frame
 
@@ -851,7 +853,7 @@ def reset_devices(cell, devices, origin, number, frame):
         model, nets, params = devices[name]
         kind = model[-4]
         w, l = params["w"], params["l"]
-        gate = ox + frame["slot"] + (0.37 if w < 0.3 else 0.34)
+        gate = ox + frame["reset_gate"]
         lane = oy + frame["lanes"][1]
         if kind == "n":
             left, far, low, high = device(cell, "n", w, l, gate, oy + frame["top_n"], True)
@@ -911,8 +913,9 @@ def vco(layout):
     for name in STAGES:
         reset_devices(cell, devices, where[name], name[1:], frame)
 
-    # ring hops on Metal5 below the channel. Hops that overlap take levels apart, since a
-    # neighbouring q couples straight into the load of this one.
+    # ring hops on Metal5. Hops that overlap take levels apart, since a neighbouring q couples
+    # straight into the load of this one. The third level, which the long hop back takes, lies
+    # above the channel and below C_L.
     lane_o, lane_c = frame["lanes"]
     levels, hops = [], []
     for number, source in enumerate(STAGES):
@@ -923,12 +926,14 @@ def vco(layout):
                      len(levels))
         levels[level:level + 1] = [(levels[level] if level < len(levels) else []) + [span]]
         hops.append((level, source, start, end))
-    pitch = (frame["top_n"] - 0.7) / max(len(levels) - 1, 1)
+    heights = [frame["top_n"] - 0.4, 0.6, frame["bottom_p"] + 0.6]
+    if len(levels) > len(heights):
+        raise ValueError(f"vco: {len(levels)} levels of ring hops, room for {len(heights)}")
     for level, source, start, end in hops:
-        y = where[source][1] + frame["top_n"] - 0.4 - pitch * level
+        y = where[source][1] + heights[level]
         target = STAGES[(STAGES.index(source) + 1) % len(STAGES)]
-        box(cell, METAL4, start - 0.1, y - 0.145, start + 0.1, where[source][1] + lane_c)
-        box(cell, METAL4, end - 0.1, y - 0.145, end + 0.1, where[target][1] + lane_o)
+        for at, stage_y in ((start, where[source][1] + lane_c), (end, where[target][1] + lane_o)):
+            box(cell, METAL4, at - 0.1, min(y, stage_y) - 0.145, at + 0.1, max(y, stage_y) + 0.145)
         lane(cell, METAL5, start, end, y)
         for at in (start, end):
             box(cell, VIA4, at - VIA / 2, y - VIA / 2, at + VIA / 2, y + VIA / 2)

@@ -155,7 +155,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - The drawn ring ran at 0.64 of its schematic rate (131 against 204 MHz at typ), so on the extracted core the code at 2 pF, the sensitivity and the slow conversion time all miss.
      - serious
      - Shorter ring-node wires, then C_L and the stage current sized on the extracted netlist.
-     - ``vco_supply`` in ``signoff run signoff/vco.toml`` and every converter row on the extracted core. See the design notes for the state of the redraw.
+     - The stage was redrawn with o, c and q local (1.9 to 2.0, 3.3 to 3.4 and 4.1 to 5.3 fF), and the extracted ring runs at 197.5 MHz at typ (``signoff sim signoff/vco.toml vco_supply --corner typ``). ``vco_supply`` in ``signoff run signoff/vco.toml`` and every converter row on the extracted core.
    * - DR27
      - On the extracted ring the cap_cmim share of a ring node is 55 to 64%, under the plan's 85%, so the code follows wire and device capacitance.
      - moderate

@@ -161,4 +161,4 @@ outbuf now gates the combined clock with a latch that is open while the clock is
 - **bias.** Rows of devices read from the schematic, with the input pair ABBA between dummies, the pass and replica stacks interleaved, and the vbp diode against the vbn copy in a common centroid. The drawn cell first gave 52.9, 51.3 and 59.1 degrees of loop margin at typ, slow and fast. Ten placement and wiring changes brought that to 59.6, 58.2 and 65.0, still under 60. The cause is 5 to 11 fF on the OTA mirror nodes and x against 2 fF in the estimates. The fix was in the circuit: the dominant-pole cap grew from 0.38 to 0.54 pF (19 x 19 um), and the drawn cell then met 60 degrees at every corner, at least 63.8 (`signoff run signoff/bias.toml`).
 - **rarray, 28 units.** With R_d at 12 units and the divider at 4 over 8, the array is two rows of 14 active units, and every unit has a partner of its own string point-symmetric about the centre (`signoff run signoff/rarray.toml`, SIGNOFF PASS).
 - **vco, first draw.** Five copies of one stage cell from the shared row code, the starve units of all stages in two rows beside the local diode. DRC and LVS passed, but the extraction gave 7.0 to 7.6 fF on the starved restore output o (0.5 fF estimated), 18.8 to 20.7 fF on the next-stage drive q (1.5 fF) and 8.8 to 9.6 fF on the ramp node c (2 fF). The extracted ring ran at 131 MHz at typ against about 204 MHz on the schematic, and vco_supply read 9.42%, 17.6% and 4.75% at typ, slow and fast (`signoff run signoff/vco.toml`). The restore is starved at I_b/4, so every fF on o costs about 0.25 ns an edge. Sizing did not help: a restore starved at I_b/2 gave 163 MHz and 12.4% at typ, and doubled drive inverters on q and ph as well gave 162 MHz and 11.6% (`signoff sim signoff/vco.toml vco_supply --corner typ` on tree copies).
-- **vco, second draw.** Each stage now has its own drawing, an NMOS row under a PMOS row with every gate pair joined in poly across one channel, so o and c never leave that channel. C_L sits over the switch drains, the reset devices go into a gap of each stage, and the stages stand on the floor in the order 1 5 2 4 3 with the q hops on Metal5. The extracted wiring is 1.9 to 2.0 fF on o, 3.2 to 3.3 fF on c and 4.4 to 5.7 fF on q, and the ring runs at about 195 MHz at typ with vco_supply at 4.9% there (`signoff sim signoff/vco.toml vco_supply --corner typ`). The cap_cmim share of a ring node is still under the plan's 85% (DR27).
+- **vco, second draw.** Each stage now has its own drawing, an NMOS row under a PMOS row with every gate pair joined in poly across one channel, so o and c never leave that channel. C_L sits over the switch drains, the reset devices go into a gap of each stage, and the stages stand on the floor in the order 1 5 2 4 3 with the q hops on Metal5. The longer hop back (X4 to X5) has a Metal5 level of its own. The extracted wiring is 1.9 to 2.0 fF on o, 3.3 to 3.4 fF on c and 4.1 to 5.3 fF on q (the high one is the two-pitch hop back), and the total wiring fell from 555 to 292 fF. The ring runs at 189.6, 197.5 and 198.7 MHz at 1.08, 1.20 and 1.32 V at typ, and vco_supply reads 4.77% there (`signoff sim signoff/vco.toml vco_supply --corner typ`). The bias and rarray drawings came out identical to the ones before the change (KLayout layout compare). The cap_cmim share of a ring node is still under the plan's 85% (DR27).

@@ -58,10 +58,15 @@ def main(argv):
 
     # The steps run side by side, one ngspice thread each, so that a sweep takes
     # about as long as one conversion and does not trail the rest of the sign-off run.
-    runs = []
+    # Every deck is written before the first run starts, since each one rewrites the shared
+    # top-level file that the others read.
+    decks = []
     for stem, override in STEPS[argv[1]]:
         path = folder / f"{stem}.sp"
         path.write_text(deck_for(stem, override, header, netlist, folder))
+        decks.append((path, stem))
+    runs = []
+    for path, stem in decks:
         log = open(folder / f"{stem}.log", "w")
         runs.append((path, stem, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
 

@@ -47,3 +47,26 @@ def test_one_failed_step_fails_the_sweep(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     assert "supply_1p08.sp" in error
     assert "supply_1p20" not in error
+
+
+def test_every_deck_is_written_before_the_first_run(tmp_path, monkeypatch):
+    events = tmp_path / "events"
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f'#!/bin/sh\necho run >> {events}\nexit 1\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    real = sweep.deck_for
+
+    def recorded(*args):
+        with open(events, "a") as log:
+            log.write("write\n")
+        return real(*args)
+
+    monkeypatch.setattr(sweep, "deck_for", recorded)
+    assert sweep.main(["sweep", "supply"]) == 1
+    assert events.read_text().split() == ["write"] * 3 + ["run"] * 3

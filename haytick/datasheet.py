@@ -173,44 +173,36 @@ def code_plot(run, path):
     plt.close(figure)
 
 
+def drift_panel(axes, logs, steps, xs, limit, xlabel, title):
+    """Code change of each corner's run against its middle step, with the limit band."""
+    for log in logs:
+        codes = figures(log)
+        values = [codes.get(step) for step in steps]
+        if None in values:
+            continue
+        axes.plot(xs, [100 * (code / values[1] - 1) for code in values], marker="o", label=log.parent.name)
+    axes.axhspan(-limit, limit, color="green", alpha=0.08)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(f"code change from {xs[1]:g} (%)")
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+
+
 def drift_plot(run, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (supply, temperature) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    logs = sorted((run / "spec" / "supply").glob("*/command.log"))
-    if not logs:
+    supply_logs = sorted((run / "spec" / "supply").glob("*/command.log"))
+    if not supply_logs:
         raise DatasheetError(f"{run / 'spec' / 'supply'} holds no command logs")
-    for log in logs:
-        codes = figures(log)
-        if "code_1p20" not in codes:
-            continue
-        steps = [codes.get(f"code_{step}") for step in ("1p08", "1p20", "1p32")]
-        if None in steps:
-            continue
-        supply.plot([1.08, 1.20, 1.32], [100 * (code / steps[1] - 1) for code in steps], marker="o",
-                    label=log.parent.name)
-    supply.axhspan(-3, 3, color="green", alpha=0.08)
-    supply.set_xlabel("VDD (V)")
-    supply.set_ylabel("code change from 1.20 V (%)")
-    supply.set_title("Supply, 2 pF, extracted core")
-    supply.grid(True, alpha=0.3)
-    supply.legend(fontsize=6, ncol=2)
-
-    for log in sorted((run / "spec" / "temperature").glob("*/command.log")):
-        codes = figures(log)
-        steps = [codes.get(f"code_{step}c") for step in ("m20", "27", "85")]
-        if None in steps:
-            continue
-        temperature.plot([-20, 27, 85], [100 * (code / steps[1] - 1) for code in steps], marker="o",
-                         label=log.parent.name)
-    temperature.axhspan(-4, 4, color="green", alpha=0.08)
-    temperature.set_xlabel("temperature (C)")
-    temperature.set_ylabel("code change from 27 C (%)")
-    temperature.set_title("Temperature, 2 pF, extracted core")
-    temperature.grid(True, alpha=0.3)
-    temperature.legend(fontsize=7)
+    figure, (supply, temperature) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    drift_panel(supply, supply_logs, ["code_1p08", "code_1p20", "code_1p32"], [1.08, 1.20, 1.32], 3,
+                "VDD (V)", "Supply, 2 pF, extracted core")
+    drift_panel(temperature, sorted((run / "spec" / "temperature").glob("*/command.log")),
+                ["code_m20c", "code_27c", "code_85c"], [-20, 27, 85], 4, "temperature (C)",
+                "Temperature, 2 pF, extracted core")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -132,7 +132,11 @@ def status(spec, value, pending):
 
 
 def cell(value):
-    return "" if value is None else results.number(value)
+    if value is None:
+        return ""
+    if value == int(value) or abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.3g}"
 
 
 def row_table(specs, extracted, schematic, pending):
@@ -220,9 +224,11 @@ def corner_table(config):
 
 
 def block_table(blocks):
-    out = ["| Cell | Verdict of `signoff run signoff/CELL.toml` |", "|---|---|"]
-    for name, verdict in blocks.items():
-        out.append(f"| {name} | SIGNOFF {verdict} |")
+    out = ["| Cell | Row | typ | slow | fast | Verdict of `signoff run signoff/CELL.toml` |", "|---|---|---|---|---|---|"]
+    for name, (verdict, values) in blocks.items():
+        for row in sorted({row for row, _ in values}):
+            figures = " | ".join(cell(values.get((row, corner))) for corner in ("typ", "slow", "fast"))
+            out.append(f"| {name} | {row} | {figures} | SIGNOFF {verdict} |")
     return out
 
 
@@ -294,7 +300,8 @@ def main(argv):
         extracted = read_values(RUN)
         schematic = read_schematic(SCHEMATIC_RUNS)
         verdict = read_verdict(RUN)
-        blocks = {name: read_verdict(Path("build/signoff") / name) for name in BLOCKS}
+        blocks = {name: (read_verdict(Path("build/signoff") / name), read_values(Path("build/signoff") / name))
+                  for name in BLOCKS}
         pending = pending_keys()
         code_plot(RUN, DOC / "datasheet_code.png")
         drift_plot(RUN, DOC / "datasheet_drift.png")

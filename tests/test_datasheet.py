@@ -53,7 +53,7 @@ def test_table_puts_each_run_in_its_column():
     schematic = {("supply_change", "typ"): 1.5, ("supply_change", "slow"): 6.0}
     lines = datasheet.row_table([SUPPLY, INL], extracted, schematic, set())
     assert lines[2] == "| supply_change | at most 3 % | typ | 1.5 | 2.5 | transistors | met |"
-    assert lines[3] == "| supply_change | at most 3 % | slow | 6.0 | 4.0 | transistors | missed |"
+    assert lines[3] == "| supply_change | at most 3 % | slow | 6 | 4 | transistors | missed |"
     assert lines[4] == "| inl | at most 1 LSB | typ |  | 0.3 | model | met |"
 
 
@@ -116,3 +116,13 @@ def test_no_schematic_run_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="make schematic"):
         datasheet.read_schematic("haytick-schematic-*")
+
+
+def test_figures_keep_three_digits():
+    assert [datasheet.cell(value) for value in (None, 0.1916, 0.0248, 63.61, 973.166, 2793.4, 46.0)] == \
+        ["", "0.192", "0.0248", "63.6", "973", "2793", "46"]
+
+
+def test_block_table_gives_each_corner():
+    lines = datasheet.block_table({"vco": ("OPEN", {("vco_supply", "typ"): 4.77, ("vco_supply", "slow"): 13.47})})
+    assert lines[2] == "| vco | vco_supply | 4.77 | 13.5 |  | SIGNOFF OPEN |"

@@ -32,38 +32,74 @@ A start edge sets run. The bias, divider, comparator and ring power up, the char
 
 ## Results
 
-Every figure comes from one `signoff run signoff/haytick.toml` of the design of record, in the working tree and not on a clean clone. rarray and bias are drawn and simulated extracted, and the ring, outbuf, comparator and delay generator are schematics with estimated wire loads. The schematic-only figures of the same rows were not rerun for this design, and the first cut's schematic figures are in the design notes. The table was written by `python3 -m haytick.results` from that run's `build/signoff/haytick/`. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. The supply row runs at each process corner at -20 and 85 C. A row that fails stands in `signoff/pending` with its reason, and "not built" marks the model, the logic bench and the flow, which do not exist yet.
+The table is written by `make datasheet` (`haytick/datasheet.py`) from two runs. "Core extracted" is `signoff run signoff/haytick.toml`, in which rarray, bias and vco are drawn and simulated from their extracted netlists. "Schematic" is `make schematic`, the same benches with every block from its schematic and no wire estimates in the drawn cells. The comparator, delay generator and outbuf are schematics in both. The model rows come from the real-number model fitted at each corner on the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed logic. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. A row that misses stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.md`) has the same table with plots.
 
-| Row | Figure | Limit | typ | slow | fast | other | Status |
-|---|---|---|---|---|---|---|---|
-| convert_typ | convert.code_2p | at least 100, at most 4094 LSB | 110 |  |  |  | pass (schematic) |
-| convert | convert.code_2p | at least 100, at most 4094 LSB | 110 | 97.0 | 107 |  | fail (schematic) |
-| conversion_time | convert.tconv_ns | at most 1000 ns | 666 | 944 | 443 |  | pass (schematic) |
-| sensitivity | sensitivity.codes_per_pf | at least 50 codes/pF |  |  |  |  | no figure, a run failed |
-| supply_change | supply.code_change_pct | at most 3 % |  |  |  |  | no figure, a run failed |
-| temperature_change | temperature.code_change_pct | at most 4 % |  | 2.0 | 4.5 |  | fail (schematic) |
-| supply_current | convert.iavg_ua | at most 300 uA | 217 |  |  |  | pass (schematic) |
-| inl | model.inl_lsb | at most 1 LSB |  |  |  |  | not built |
-| model_agreement | model.code_2p_error_pct | at most 2 % |  |  |  |  | not built |
-| bias_stability | bias_loop.phase_margin_deg | at least 60 deg | 64.9 | 63.8 | 69.5 |  | pass (configured) |
-| bias_startup | startup.settle_margin_ns | at least 0 ns | -24.3 | -30.5 | 40.1 |  | fail (schematic) |
-| logic_bench | logic.failures | at most 0 |  |  |  |  | not built |
-| logic_checks | logic.checks | at least 20 |  |  |  |  | not built |
-| logic_reset | logic.unknown_outputs | at most 0 |  |  |  |  | not built |
-| flow_period | flow.period_ns | at most 2.5 ns |  |  |  |  | not built |
-| flow_derate | flow.derate_pct | at least 5 % |  |  |  |  | not built |
-| setup_slow | flow.setup_slack_slow_ns | at least 0 ns |  |  |  |  | not built |
-| hold_slow | flow.hold_slack_slow_ns | at least 0 ns |  |  |  |  | not built |
-| setup_fast | flow.setup_slack_fast_ns | at least 0 ns |  |  |  |  | not built |
-| hold_fast | flow.hold_slack_fast_ns | at least 0 ns |  |  |  |  | not built |
-| route_violations | flow.route_violations | at most 0 |  |  |  |  | not built |
-| conversion_time_10p | model.tconv_10p_ns | at most 5000 ns (stretch) |  |  |  |  | not built |
-| mismatch_spread | convert.code_2p | at most 0.01 (stretch) |  |  |  | typ, sigma/mean of 30 samples: 0.0218 | stretch, missed (schematic) |
-| startup_clock_period | startup.min_period_ns | at least 2.2 ns | 4.6 | 7.4 | 3.1 | slow_hot: 3.7 | pass (schematic) |
+The core-extracted figures are from the CI run of commit eed42a3 on a clean clone with an empty HOME (`.ci/run`, which ends in `make test`). It ended SIGNOFF OPEN for the converter and the ring, and SIGNOFF PASS for rarray and bias, with every failure on the pending list and both planted faults of the converter caught. The schematic figures are from `make schematic` in the working tree on the same circuits, with the bias loop run again on its own after its bench got a first guess for the operating point. The commits after eed42a3 change only the datasheet writer, its tests and the documents. Three rows miss on the extracted core, all through the ring: the sensitivity at slow (46 codes/pF), the supply change at five of the twelve corner and temperature cells (up to 18%) and the temperature change at fast (6.0%). The ring's own row (`signoff run signoff/vco.toml`) reads 4.77%, 13.5% and 1.80% at typ, slow and fast. The mismatch spread (stretch) is 2.36% at 2 pF against 1%.
 
-The sensitivity and supply rows have no figure in the table because one run of each failed its operating point at slow and -20 C. The runs that ended printed 50 codes/pF at typ and 48 at fast, and these supply changes: at -20 C 4.5% at typ, sf and fs and 1.8% at fast, and at 85 C 1.9% at typ and sf, 0.9% at fs and fast, 5.8% at slow and 11.4% at slow_hot (command logs of the same run). The label "(schematic)" comes from the sign-off report and means that not every cell is drawn. The ring causes the misses at slow and over supply and temperature. It runs at 207 MHz at typ instead of 250 MHz, and its k moves 11.8% over supply at slow (`doc/design_notes.md`). The drawn cells have their own configurations: `signoff run signoff/rarray.toml` and `signoff run signoff/bias.toml` end SIGNOFF PASS, and `signoff run signoff/vco.toml` ends SIGNOFF OPEN with the ring's supply row on the schematic.
+<!-- results: written by make datasheet (haytick/datasheet.py) from the runs named above -->
+| Row | Limit | Where | Schematic | Core extracted | From | Status |
+|---|---|---|---|---|---|---|
+| convert_typ | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
+| convert | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
+| convert | at least 100, at most 4094 LSB | slow | 116 | 100 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fast | 126 | 112 | transistors | met |
+| conversion_time | at most 1000 ns | typ | 667 | 684 | transistors | met |
+| conversion_time | at most 1000 ns | slow | 941 | 973 | transistors | met |
+| conversion_time | at most 1000 ns | fast | 442 | 452 | transistors | met |
+| sensitivity | at least 50 codes/pF | typ | 61 | 53 | transistors | met |
+| sensitivity | at least 50 codes/pF | slow | 54 | 46 | transistors | missed, pending |
+| sensitivity | at least 50 codes/pF | fast | 58 | 50 | transistors | met |
+| supply_change | at most 3 % | typ temp=-20 | 3.76 | 6.03 | transistors | missed, pending |
+| supply_change | at most 3 % | typ temp=85 | 1.57 | 2.68 | transistors | met |
+| supply_change | at most 3 % | slow temp=-20 | 10.4 | 11.9 | transistors | missed, pending |
+| supply_change | at most 3 % | slow temp=85 | 6.5 | 8.33 | transistors | missed, pending |
+| supply_change | at most 3 % | fast temp=-20 | 1.47 | 1.67 | transistors | met |
+| supply_change | at most 3 % | fast temp=85 | 2.33 | 0.885 | transistors | met |
+| supply_change | at most 3 % | fs temp=-20 | 4.48 | 5.98 | transistors | missed, pending |
+| supply_change | at most 3 % | fs temp=85 | 0.769 | 1.75 | transistors | met |
+| supply_change | at most 3 % | sf temp=-20 | 4.55 | 6.09 | transistors | missed, pending |
+| supply_change | at most 3 % | sf temp=85 | 2.42 | 2.75 | transistors | met |
+| supply_change | at most 3 % | slow_hot temp=-20 | 16.2 | 18 | transistors | missed, pending |
+| supply_change | at most 3 % | slow_hot temp=85 | 11.1 | 13 | transistors | missed, pending |
+| temperature_change | at most 4 % | slow | 0.855 | 0.99 | transistors | met |
+| temperature_change | at most 4 % | fast | 6.15 | 6.03 | transistors | missed, pending |
+| supply_current | at most 300 uA | typ | 218 | 216 | transistors | met |
+| inl | at most 1 LSB | typ |  | 0.18 | model | met |
+| inl | at most 1 LSB | slow |  | 0.187 | model | met |
+| inl | at most 1 LSB | fast |  | 0.114 | model | met |
+| model_agreement | at most 2 % | typ |  | 0 | model | met |
+| model_agreement | at most 2 % | slow |  | 0 | model | met |
+| model_agreement | at most 2 % | fast |  | 0.893 | model | met |
+| bias_stability | at least 60 deg | typ | 69 | 63.6 | transistors | met |
+| bias_stability | at least 60 deg | slow | 68.6 | 62.5 | transistors | met |
+| bias_stability | at least 60 deg | fast | 72.2 | 68.3 | transistors | met |
+| bias_startup | at least 0 ns | typ | 35.4 | 40.6 | transistors | met |
+| bias_startup | at least 0 ns | slow | 69.1 | 81 | transistors | met |
+| bias_startup | at least 0 ns | fast | 15.3 | 17.2 | transistors | met |
+| logic_bench | at most 0 | typ |  | 0 | RTL | met |
+| logic_checks | at least 20 | typ |  | 38 | RTL | met |
+| logic_reset | at most 0 | typ |  | 0 | RTL | met |
+| flow_period | at most 2.5 ns | typ |  | 2.2 | routed logic | met |
+| flow_derate | at least 5 % | typ |  | 5 | routed logic | met |
+| setup_slow | at least 0 ns | typ |  | 0.19 | routed logic | met |
+| hold_slow | at least 0 ns | typ |  | 0.294 | routed logic | met |
+| setup_fast | at least 0 ns | typ |  | 1.12 | routed logic | met |
+| hold_fast | at least 0 ns | typ |  | 0.124 | routed logic | met |
+| route_violations | at most 0 | typ |  | 0 | routed logic | met |
+| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2798 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3914 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1837 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2805 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2798 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1937 | model | stretch, met |
+| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0236 | transistors | stretch, missed |
+| startup_clock_period | at least 2.2 ns | typ | 4.12 | 4.76 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow | 6.67 | 7.77 | transistors | met |
+| startup_clock_period | at least 2.2 ns | fast | 2.73 | 3.15 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow_hot | 3.26 | 3.92 | transistors | met |
+<!-- end of results -->
 
-One converter run at typical (`make typ CSENSE=2p`) takes about 2 minutes on one core. The converter's sign-off run of this design took about 40 minutes of wall time on 8 cores shared with other simulations. The whole CI of the first cut took 21 to 29 minutes on 8 cores, and CI has not been timed on a clean clone of this design. On a 2-core machine it would take well over an hour, and most of it is the 30-sample mismatch run and the 36 supply steps.
+The CI run took 42 minutes of wall time on 8 cores, over the 30 minutes that CI aims at. The converter's configuration is the long part: 30 mismatch conversions, 36 supply steps, the model at six corners and the planted comparator fault at three. The cell configurations run beside it and took about 30 minutes, most of it the ring's supply bench on the extracted ring. One converter run at typical (`make typ CSENSE=2p`) takes about 2 to 3 minutes on one core.
 
 ## Tools
 

@@ -11,6 +11,10 @@ These notes keep each failure met while the first cut was built, with its cause 
 - **Sign-off on the limits file.** The first clean-clone CI run failed in 21 s, because `make signoff` ran `signoff run` on every `signoff/*.toml`, the locked limits file among them. Fix: the Makefile leaves out `*.limits.toml`.
 - **Run time.** One converter run at typical took 476 s with `method=gear reltol=1e-4`. 92% of it was device evaluation, and ngspice cuts trtol to 1 whenever XSPICE devices are present. With the trapezoidal rule and `xtrtol=3` the same run takes about 100 s, and the fractional code moves from 131.36 to 131.21 (0.1%). `xtrtol=7` takes 65 s but moves it by 0.5%, so 3 is kept. The comparison ran on one typical run, outside CI.
 
+- **Idle operating point at ss and -20 C.** The supply decks at slow and -20 C stopped at their initial point at 1.20 and 1.32 V (gmin and source stepping both failed, `signoff sim signoff/haytick.toml supply --corner slow`). Every converter bench now ramps vdda and vddd from 0 V over 10 ns, pulses rst_n at 12 ns and starts at 40 ns, and the same decks then ran. The node that stops the idle operating point was not found (design review DR30).
+- **Sweep steps side by side.** The supply, sensitivity and temperature steps now run as three ngspice processes at once. In the first sign-off run with this change one step at fs and 85 C failed with an unknown subcircuit, because each step's deck rewrote the shared top-level file while another step was reading it. All decks are now written before the first run starts.
+- **Bias loop at ff and 85 C.** With the divider at 4 over 8 units, the loop bench's operating point stalled on the R_b string at fast on the schematic (`make schematic`). A first guess of 2/3 VDD at x and v23 (`.nodeset`) lets it converge, with the same figures at typ and slow.
+
 ## VCO
 
 Each stage is eight P units and eight N units (4 I_b) into a 4u/2u switch pair, a 45 fF cap_cmim (C_L) and a restoring inverter. The figure of merit is k = T I / (C_L VDD), which is 5 for an ideal stage. We did not reach the target of 1% over supply and 1.5% over temperature. The figures below are from `signoff sim benches/blocks/vco.toml vco_period` with one rhigh unit setting I_b at every corner.

@@ -21,19 +21,22 @@ Xdut vdda vddd 0 csense start rst_n
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done haytick
 
 * OUTPUT LOADS
-Xl_done l_done done vddd 0 sg13g2_buf_1
-Xl_c11 l_c11 code11 vddd 0 sg13g2_buf_1
-Xl_c10 l_c10 code10 vddd 0 sg13g2_buf_1
-Xl_c9 l_c9 code9 vddd 0 sg13g2_buf_1
-Xl_c8 l_c8 code8 vddd 0 sg13g2_buf_1
-Xl_c7 l_c7 code7 vddd 0 sg13g2_buf_1
-Xl_c6 l_c6 code6 vddd 0 sg13g2_buf_1
-Xl_c5 l_c5 code5 vddd 0 sg13g2_buf_1
-Xl_c4 l_c4 code4 vddd 0 sg13g2_buf_1
-Xl_c3 l_c3 code3 vddd 0 sg13g2_buf_1
-Xl_c2 l_c2 code2 vddd 0 sg13g2_buf_1
-Xl_c1 l_c1 code1 vddd 0 sg13g2_buf_1
-Xl_c0 l_c0 code0 vddd 0 sg13g2_buf_1
+* Each output drives the input of a kit buffer, 2.3 fF in its Liberty view. A capacitor
+* stands for it, since the outputs come from the IP's own buffers and the load's switching
+* cost a tenth of the run time.
+Cl_done done 0 2.3f
+Cl_c11 code11 0 2.3f
+Cl_c10 code10 0 2.3f
+Cl_c9 code9 0 2.3f
+Cl_c8 code8 0 2.3f
+Cl_c7 code7 0 2.3f
+Cl_c6 code6 0 2.3f
+Cl_c5 code5 0 2.3f
+Cl_c4 code4 0 2.3f
+Cl_c3 code3 0 2.3f
+Cl_c2 code2 0 2.3f
+Cl_c1 code1 0 2.3f
+Cl_c0 code0 0 2.3f
 
 * END OF RUN
 * done_late crosses 0.5 V about 20 ns after done rises; the transient stops there.

@@ -20,8 +20,10 @@ Esense_p sense_p vdp xdut.vbp 0 1
 .save time v(vdda) v(start) v(xdut.clk_b) v(xdut.rst_sw) i(vsense_n) i(vsense_p)
 
 .control
-* 0.7 us holds over 80 clock periods at slow, twice the 40 of the settled mean.
-tran 50p 0.7u
+* 0.55 us holds over 60 clock periods at slow, and the last 40 of them, for the settled
+* mean, begin 100 ns after the bias is within 1%. At 100 ps the shortest period at fast
+* moves 0.3% against 50 ps, and at 200 ps 5%.
+tran 100p 0.55u
 write startup.raw
 .endc
 

@@ -252,7 +252,7 @@ Haytick is a reference-free capacitance-to-digital converter for a 1 to 10 pF se
 | csense | analog | sensor node, 1 to 10 pF to vss |
 | start | input | a rising edge starts a conversion, asynchronous |
 | rst_n | input | asynchronous reset to idle, active low |
-| code[11:0] | output | result, valid while done is high |
+| code[11:0] | output | result, valid while done is high and held until the next result |
 | done | output | set when a code is latched, cleared by the next start |
 
 ## Operating conditions

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spi
 RTL = [ROOT / "rtl" / "haytick_logic.sv", ROOT / "rtl" / "haytick_model.sv", ROOT / "rtl" / "haytick_model_sweep_tb.sv"]
 
 RAMP_CAPS_PF = [1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 10.0]
+RAMP_JOBS = 2
 SWEEP_FROM_PF = 1.0
 SWEEP_TO_PF = 10.0
 RESOLUTION_FF = 0.01
@@ -22,7 +24,7 @@ FREEZE_CYCLES = 2  # trip synchroniser, then rst_sw closes
 
 RUN_AT = 10e-9
 CLOCK_SETTLE = 100e-9  # the period holds within 0.05% from the second ring period at slow
-CLOCK_STOP = 600e-9  # seven ring periods after settling with the drawn ring at slow (84 MHz)
+CLOCK_STOP = 400e-9  # seven ring periods after settling with the drawn ring at slow (135 MHz clock)
 RING_PERIODS_MIN = 5
 SLOPE_SPAN = 1e-9
 EDGE = 100e-12
@@ -434,10 +436,14 @@ def fit(folder, header, netlist, supply):
     reset_phase = clock_fit["t_first_s"] + reset_cycles(RTL[0].read_text()) * period
     charge_at = RUN_AT + reset_phase
     caps = [value * 1e-12 for value in RAMP_CAPS_PF]
-    ramps = []
-    for cap in caps:
+
+    def run_ramp(cap):
         stem = f"ramp_{cap * 1e12:g}p".replace(".", "p")
-        ramps.append(ramp(run_spice(folder, stem, ramp_deck(header, netlist, cap, stem, supply, charge_at))))
+        return ramp(run_spice(folder, stem, ramp_deck(header, netlist, cap, stem, supply, charge_at)))
+
+    # Two ramps at a time, beside the converter, end the fit about when the converter ends.
+    with ThreadPoolExecutor(max_workers=RAMP_JOBS) as pool:
+        ramps = list(pool.map(run_ramp, caps))
 
     release = ramps[-1]["trip_s"] + FREEZE_CYCLES * period
     moment = release + reset_phase

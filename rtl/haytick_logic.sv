@@ -23,6 +23,7 @@ module haytick_logic (
     logic stopping;
     logic [4:0] reset_count;
     logic [1:0] trip_sync;
+    logic [11:0] count;
 
     // START HANDSHAKE
     // The start edge is the clock of the request flop. The ring is stopped
@@ -54,7 +55,7 @@ module haytick_logic (
                 reset_count <= reset_count + 5'd1;
                 if (reset_count == RESET_LAST)
                     charging <= 1'b1;
-            end else if (charging && (trip_sync[1] || code == CODE_FULL)) begin
+            end else if (charging && (trip_sync[1] || count == CODE_FULL)) begin
                 charging <= 1'b0;
                 stopping <= 1'b1;
             end
@@ -76,11 +77,20 @@ module haytick_logic (
     // COUNTER
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            code <= '0;
+            count <= '0;
         else if (run && !charging && !stopping)
+            count <= '0;
+        else if (charging && !trip_sync[1] && count != CODE_FULL)
+            count <= count + 12'd1;
+
+    // OUTPUT REGISTER
+    // The code pins hold the last result and change once, as done rises. Driven
+    // from the counter, they toggled at the clock rate through the whole measurement.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
             code <= '0;
-        else if (charging && !trip_sync[1] && code != CODE_FULL)
-            code <= code + 12'd1;
+        else if (stopping && run)
+            code <= count;
 
     // SWITCHES
     // The charge switch is on for the whole run, and the reset switch alone starts

@@ -52,6 +52,7 @@ module haytick_logic_tb;
     int  edges_while_idle = 0;
     int  switch_mismatches = 0;
     int  trips_while_idle = 0;
+    int  code_changes_in_run = 0;
     real trip_rise_ns = -1.0;
 
     always @(posedge run)
@@ -66,12 +67,17 @@ module haytick_logic_tb;
 
     always @(negedge rst_sw) begin
         edges_at_charge = edges_in_run;
-        code_at_charge = code;
+        code_at_charge = dut.count;
         charge_phases++;
     end
 
     always @(posedge trip_model)
         trip_rise_ns = $realtime;
+
+    // The result lands on the edge where run falls, so the check waits a picosecond.
+    always @(code)
+        #0.001 if (run && rst_n)
+            code_changes_in_run++;
 
     always @(run or chg_n)
         #0.001 if (chg_n !== ~run)
@@ -292,8 +298,10 @@ module haytick_logic_tb;
         #20;
         check("back-to-back conversions give one code", first_done && finished && code == first_code,
             $sformatf("codes %0d and %0d", first_code, code));
-        check("code cleared in the reset phase", code_at_charge == 0,
-            $sformatf("code %0d when the charge began", code_at_charge));
+        check("counter cleared in the reset phase", code_at_charge == 0,
+            $sformatf("count %0d when the charge began", code_at_charge));
+        check("code pins still while run is high", code_changes_in_run == 0,
+            $sformatf("%0d changes", code_changes_in_run));
 
         // Whole-run monitors
         check("charge switch on exactly while run is high", switch_mismatches == 0,

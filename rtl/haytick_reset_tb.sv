@@ -19,13 +19,13 @@ module haytick_reset_tb;
     );
 
     // OUTPUTS AND STATE
-    // 16 output bits and 12 register bits beside the code
-    localparam int BITS = 28;
+    // 16 output bits and 24 register bits beside the code
+    localparam int BITS = 40;
 
     function automatic logic [BITS-1:0] observed();
         return {run, rst_sw, chg_n, done, code,
                 dut.request, dut.acknowledge, dut.converted, dut.charging, dut.stopping,
-                dut.reset_count, dut.trip_sync};
+                dut.reset_count, dut.trip_sync, dut.count};
     endfunction
 
     logic [BITS-1:0] unknown = '0;

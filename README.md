@@ -25,10 +25,10 @@ Here m is the ring stage current over I_b, k = T_clk I / (C_L VDD) is 1 for an i
 | csense | analog | sensor node, 1 to 10 pF to vss |
 | start | input | a rising edge starts a conversion |
 | rst_n | input | asynchronous reset to idle, active low |
-| code[11:0] | output | result, valid while done is high |
+| code[11:0] | output | result, valid while done is high and held until the next result |
 | done | output | set when a code is latched, cleared by the next start |
 
-A start edge sets run. The bias, divider, comparator and ring power up, the charge switch closes, and the combined clock drives the logic through 14 reset cycles while the reset switch holds csense at vss. The charge phase begins when the reset switch opens and counts clock cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. The charge switch stays on for the whole run, so that the step on R_d comes at start and not at the charge start, where it kicked the bias through the array. outbuf gates the clock with a latch that is open only while the combined clock is low, and its latched enable (ring_en) resets the ring. The bias and ring current stay on while run or ring_en is high, so the ring always delivers the low phase that stops it. The counter saturates at 4095.
+A start edge sets run. The bias, divider, comparator and ring power up, the charge switch closes, and the combined clock drives the logic through 14 reset cycles while the reset switch holds csense at vss. The charge phase begins when the reset switch opens and counts clock cycles until the synchronised comparator trip, and run falls one cycle after the counter freezes. The charge switch stays on for the whole run, so that the step on R_d comes at start and not at the charge start, where it kicked the bias through the array. outbuf gates the clock with a latch that is open only while the combined clock is low, and its latched enable (ring_en) resets the ring. The bias and ring current stay on while run or ring_en is high, so the ring always delivers the low phase that stops it. The counter saturates at 4095. The code pins come from an output register that takes the count as done rises, so they stay still during the measurement.
 
 ## Results
 

@@ -11,8 +11,24 @@ These notes keep each failure met while the first cut was built, with its cause 
 - **Sign-off on the limits file.** The first clean-clone CI run failed in 21 s, because `make signoff` ran `signoff run` on every `signoff/*.toml`, the locked limits file among them. Fix: the Makefile leaves out `*.limits.toml`.
 - **Run time.** One converter run at typical took 476 s with `method=gear reltol=1e-4`. 92% of it was device evaluation, and ngspice cuts trtol to 1 whenever XSPICE devices are present. With the trapezoidal rule and `xtrtol=3` the same run takes about 100 s, and the fractional code moves from 131.36 to 131.21 (0.1%). `xtrtol=7` takes 65 s but moves it by 0.5%, so 3 is kept. The comparison ran on one typical run, outside CI.
 
+- **Code pins toggling during the measurement.** The code outputs came straight from the counter, so twelve pins and their output buffers switched at the clock rate through the whole charge phase, on the same chip as the comparator ramp, and every toggle was a breakpoint for ngspice. The code now comes from an output register that takes the count on the edge where run falls. The logic bench checks that the code pins stay still while run is high and that the counter, not the pins, is cleared in the reset phase (39 checks). On the extracted core at typ the converter run takes 12% less time, and the fractional code moves from 113.079 to 113.098.
+- **CI run time.** The clean-clone CI run took 42 to 50 minutes, over the 30 that CI aims at. We profiled one converter run at typ on the extracted core (`rusage all`, 138 s on one core). 74% of it was device evaluation and 19% matrix factoring in ngspice's default sparse solver, at 4.9 Newton iterations per time point. Each change below was compared at typ with the same deck without it, and the start-up bench also at slow and fast. At slow the converter with the first three changes gives code 100 and 972.7 ns, as the CI run did (100, 973 ns). The reference is the same deck at `reltol=1e-4`, a 20 ps step limit and `xtrtol=1` (684 s), whose fractional code is 112.83.
+
+| Change | Run time | Figures |
+|---|---|---|
+| KLU solver (`[spice] options = "klu"`) | factoring 27 s to 5 s | fractional code 113.088 against 113.079 |
+| Output loads as 2.3 fF, the Liberty input of a kit buffer | 7% less | 113.111 |
+| Output register on the code pins | 12% less | 113.098 |
+| All three together | 132 s against 198 s beside it (one core each, machine loaded) | 113.086, code 115, 684.6 ns |
+| Start-up bench at 100 ps and 0.55 us (from 50 ps, 0.7 us) | 60% less | shortest period 3.162 against 3.149 ns at fast, settle margin 80.9 against 81.0 ns at slow |
+| Ring supply bench at 25 ps (from 5 ps) | 76% less | k change 4.74 against 4.77% at typ |
+| Sweep steps one after another in each sign-off job (from three at once) | about 17% more conversions a minute, estimated from the timeline of the last CI run | none |
+| Model clock deck stopped at 400 ns (from 600 ns), two ramps at a time | a third less for the clock | at typ, f_clk 197.70 against 197.69 MHz, INL 0.179 against 0.180 LSB, agreement 0% |
+
+- We rejected three other settings. `xtrtol=7` made the Icarus shim report time reversals (47 in one run at typ, 135 in a start-up run at fast), so the logic may have seen an edge at the wrong time. A 200 ps step limit moved the fractional code to 113.47 (0.57% over the reference, against 0.25% at 100 ps) and the shortest start-up period at fast by 5%, while the code at slow sits at its limit of 100. Gear took 50% longer.
+
 - **Idle operating point at ss and -20 C.** The supply decks at slow and -20 C stopped at their initial point at 1.20 and 1.32 V (gmin and source stepping both failed, `signoff sim signoff/haytick.toml supply --corner slow`). Every converter bench now ramps vdda and vddd from 0 V over 10 ns, pulses rst_n at 12 ns and starts at 40 ns, and the same decks then ran. The node that stops the idle operating point was not found (design review DR30).
-- **Sweep steps side by side.** The supply, sensitivity and temperature steps now run as three ngspice processes at once. In the first sign-off run with this change one step at fs and 85 C failed with an unknown subcircuit, because each step's deck rewrote the shared top-level file while another step was reading it. All decks are now written before the first run starts.
+- **Sweep steps side by side.** The supply, sensitivity and temperature steps now run as three ngspice processes at once. In the first sign-off run with this change one step at fs and 85 C failed with an unknown subcircuit, because each step's deck rewrote the shared top-level file while another step was reading it. All decks are now written before the first run starts. The steps have since gone back to one after another (CI run time, above), and the decks are still all written first.
 - **Bias loop at ff and 85 C.** With the divider at 4 over 8 units, the loop bench's operating point stalled on the R_b string at fast on the schematic (`make schematic`). A first guess of 2/3 VDD at x and v23 (`.nodeset`) lets it converge, with the same figures at typ and slow.
 
 ## VCO

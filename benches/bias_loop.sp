@@ -105,6 +105,8 @@ XLN42 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 * The operating point at ff and 85 C with the schematic array stalled on the R_b string
 * without a first guess.
 .nodeset v(x)={2*vdd/3} v(v23)={2*vdd/3}
+* KLU cannot place a nodeset on the schematic's x, so this bench keeps the sparse solver.
+.option sparse
 
 .control
 save v(x) v(v23)

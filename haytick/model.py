@@ -24,7 +24,7 @@ FREEZE_CYCLES = 2  # trip synchroniser, then rst_sw closes
 
 RUN_AT = 10e-9
 CLOCK_SETTLE = 100e-9  # the period holds within 0.05% from the second ring period at slow
-CLOCK_STOP = 400e-9  # seven ring periods after settling with the drawn ring at slow (135 MHz clock)
+CLOCK_STOP = 400e-9  # seven ring periods after settling with the drawn ring at slow (124 MHz clock)
 RING_PERIODS_MIN = 5
 SLOPE_SPAN = 1e-9
 EDGE = 100e-12

@@ -120,7 +120,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - A start-up boost that reaches the starve devices can clock the logic faster than its closed 2.2 ns period at slow transistors, 1.08 V, 85 C and bcs passives.
      - serious
      - A row for the shortest clock period from the first edge, boost included, at that crossing.
-     - ``startup_clock_period`` row of the project (``startup.min_period_ns`` at least 2.2 ns) at typ, slow, fast and the ``slow_hot`` corner. The boost grows current and diode width together, so the VCO unit current overshoots by 0.7 to 6.7%. Met: 2.32 ns at fast, 4.49 ns at slow_hot.
+     - ``startup_clock_period`` row of the project (``startup.min_period_ns`` at least 2.2 ns) at typ, slow, fast and the ``slow_hot`` corner. The boost grows current and diode width together. On the schematic first cut the VCO unit current overshot by 0.7 to 6.7% (2.32 ns at fast, 4.49 ns at slow_hot). On the drawn core it overshoots by 7.4% at fast in CI, and by 9.7 to 9.9% at fs and at ff with wcs passives outside CI, where the start-up clock runs 12% faster than settled. The row is met at every corner, with 3.15 ns at fast as the shortest (CI run in the README).
    * - DR20
      - The first cut ran the ring at the counter rate. Its restoring inverters and switch-node charge held a third of the period, so T I / (C_L VDD) moved 26 to 33% over supply.
      - serious
@@ -130,12 +130,12 @@ column gives the state of the schematic first cut and names the run behind it.
      - A starved stage and one restoring inverter do not invert, and the restore lag grows with the slow ramps.
      - serious
      - The restore has two inversions after the starved stage, so each stage inverts. The lag is benched on one stage before sizing.
-     - The ring closes with five inverting stages (``vco_restart`` at typ runs and restarts cleanly). ``benches/blocks/vco_stage.sp`` holds the one-stage bench. It was run by the ring designer in its own folder and is not run in CI or by a configuration, and the ss with bcs crossing of it was not run. Open.
+     - The ring closes with five inverting stages (``vco_restart`` at typ runs and restarts cleanly). The one-stage bench is ``vco_stage`` in ``benches/blocks/vco.toml``, run once outside CI at typ, slow, fast and ss with bcs passives (design notes, Runs on the drawn core outside CI). The restore lag moves 8 to 290 ps from 1.08 to 1.32 V against the plan's 9 ps at slow and 3.5 ps at fast, and the time outside the ramp is longer than the ramp at every corner. Open.
    * - DR22
      - If run alone enabled the bias, the ring could lose its current before the gate latch opened, and the ring would never be reset.
      - serious
      - The bias and ring current are enabled by run or ring_en through a kit OR gate at the top level.
-     - ``vco_restart`` at typ: ring_en falls 0.19 ns after run, no runt, 2.14 ns shortest high time after the restart. Power-up and back-to-back conversions at typ (``benches/runs.toml``): no pulse under 2.07 ns and codes of 109, after the restore outputs got their own reset. Not run at slow or fast.
+     - ``vco_restart`` at typ: ring_en falls 0.19 ns after run, no runt, 2.14 ns shortest high time after the restart. Power-up and back-to-back conversions at typ (``benches/runs.toml``): no pulse under 2.07 ns and codes of 109, after the restore outputs got their own reset. On the drawn core at slow and fast, once outside CI: no period under 3.14 ns, no high time under 1.38 ns, no clock before start, codes of 100 and 112.
    * - DR23
      - A boost above the settled current clocks the logic too fast at fast.
      - moderate
@@ -165,7 +165,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - The fast clock is 1.57 times the typical one where the plan's passives predict 1.71, so k at fast is about 8% off typ, and that share is not split into supply, temperature and process.
      - moderate
      - Split the error on the ring bench over supply and temperature at fast before any resizing.
-     - ``vco_supply`` at fast and ``temperature_change`` at fast. Not split yet.
+     - Split once outside CI on the drawn ring (``signoff sim signoff/vco.toml vco_supply`` at typ and fast, with ``--at temp=27`` or ``--at temp=85``). k at 1.2 V is 13.35 at tt and 27 C, 13.78 at tt and 85 C, 13.07 at ff with bcs passives and 27 C, and 13.63 at ff and 85 C. From typ to fast, process and passives move k by -2.1%, temperature by +4.3% (+3.3% at tt) and the step to 1.32 V by +0.5%, so k at fast is 2.6% over typ. The temperature share is the larger one, and it is what the temperature row misses at fast. Open.
    * - DR29
      - The lowest code at 2 pF of about 107 at slow makes one LSB 0.93%, which leaves 2.07% of the supply budget against 2.13% allocated.
      - minor

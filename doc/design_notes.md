@@ -95,6 +95,7 @@ A second designer's ring D6 (C_L 34.6 fF, restore starved at I_b/8 with 0.35 um 
 - **Charge switch.** The 4u/0.13u charge switch was near 640 ohm at slow, 0.3% of R_d, and its change over supply reaches the code (DR24). It is now 16u/0.13u in eight fingers, under 300 ohm at slow. Its larger gate charge now comes at the start of the run, not at the charge start.
 - **R_d of 12 units and a reset phase of 14 cycles.** With the slow ring (133 MHz at slow), the code at 2 pF was 96 at slow and the sensitivity 48 codes/pF at fast, both under their limits, while the slow conversion took 944 ns. On the extracted core with the kick removed, the bias settles within 1% 50.7, 65.6 and 47.9 ns after start at typ, slow and fast, so 20 reset cycles were far more than needed. R_d grew from 11 to 12 units and the reset phase fell to 14 cycles. The array is now 12 R_d units, 4 R_b units and a divider of 4 over 8 units, 28 units in two rows of 14 with every unit's partner point-symmetric about the centre, and the divider draws 5.1 uA instead of 7 uA. Runs on the extracted rarray and bias, with the ring on its schematic (`signoff sim signoff/haytick.toml convert --corner typ,slow,fast` and `startup` in a copy of the tree before the ring was drawn): code 119, 105 and 115, conversion time 681, 959 and 450 ns, and start-up margins of 39.3, 76.7 and 13.6 ns at typ, slow and fast. R_d of 13 units would give about 1014 ns at slow even with 12 reset cycles.
 - **Supply and temperature steps.** The first supply and temperature decks stepped vdd and temperature with alterparam and reset inside one deck. After reset, d_cosim reported 0 of its 4 inputs and 16 outputs, and every step failed. Each step is now its own ngspice run (`haytick/sweep.py`), with the sign-off header and cells and one override line.
+- **Mismatch spread.** The stretch row reads 2.36% at 2 pF over the 30 fixed-seed samples of the CI run of commit 81a38b7, against 1%. We split each sample's code into the clock rate and the charge time, read from the clock, the reset switch and the trip in its raw file. The clock rate spreads by 2.38% and the charge time by 0.45%, with a correlation of -0.17, so the ring's current and its copy of the bias dominate, as the plan's budget expected, and the R_d to R_b ratio and the comparator do not. The vbp and vbn diodes and their copies in the ring were not resized. Both cells are drawn, so a resize is a redraw of bias and vco and a new ring characterisation, which this round did not reach.
 - **Bias current ripple.** In the converter the VCO edges kick vbp and vbn, and the current of a sense unit swings by about 20% within a cycle at typical. The start-up figure therefore compares means over whole clock periods with the mean of the last 40 periods.
 
 ## Bias
@@ -165,6 +166,74 @@ We ran each block's shortest bench once at the crossings that the specification'
 Runs: `signoff sim benches/blocks/bias.toml bias_loop --corner C`, `... bias_dc --corner C` and `signoff sim benches/blocks/comp.toml comp_ramps --corner C`. Both blocks work at every crossing. The bias loop keeps 60 degrees everywhere. The comparator's residual after an a + b/slope fit is over the 0.5 ns budget at three crossings, as it is at typ and slow, so the model interpolates the eight-ramp table instead (R2-1).
 
 The vbn branch copies vbp through two P units whose drains sit at vbn, not at vbp, so its current is 0.9% low to 2.0% high of the vbp branch across the crossings. The N ramp current of the ring follows that error while the P ramp current does not. This is a fixed error at each corner, and its change over supply is what reaches the supply row.
+
+## Runs on the drawn core outside CI
+
+We ran each bench below once, outside CI, on commit 8b42b28, before the output register on the code pins and the capacitive output loads came in (CI run time, above). The converter benches simulate rarray, bias and vco extracted (capacitance only) and delay_gen, comparator and outbuf as schematics, as `signoff/haytick.toml` does. signoff prints such rows as "on the schematic" because three leaves are still schematics. The netlists it wrote hold the extracted rarray, bias and vco (400, 439 and 664 capacitors). Every command was run from the project root with `build/venv/bin` on the path, one ngspice thread each. The run folders are scratch and are not kept in the project.
+
+### Power-up and back to back
+
+| Bench | Corner | Code | Conversion (ns) | Shortest period (ns) | Shortest high (ns) | Shortest low (ns) | Command |
+|---|---|---|---|---|---|---|---|
+| powerup | slow | 100 | 973.0 | 7.786 | 3.617 | 4.112 | `signoff sim benches/runs.toml powerup --corner slow --samples 0 -j 1 --out /tmp/haytick/outside/powerup_slow` |
+| powerup | fast | 112 | 452.5 | 3.147 | 1.398 | 1.702 | `signoff sim benches/runs.toml powerup --corner fast --samples 0 -j 1 --out /tmp/haytick/outside/powerup_fast` |
+| back_to_back | slow | 100, 100 | 972.6, 954.0 | 7.535 | 3.597 | 3.938 | `signoff sim benches/runs.toml back_to_back --corner slow --samples 0 -j 1 --out /tmp/haytick/outside/back_to_back_slow` |
+| back_to_back | fast | 112, 112 | 452.1, 444.6 | 3.142 | 1.381 | 1.673 | `signoff sim benches/runs.toml back_to_back --corner fast --samples 0 -j 1 --out /tmp/haytick/outside/back_to_back_fast` |
+
+- No clock period is under the 2.2 ns that the logic closes at. The shortest is 3.14 ns at fast.
+- No high or low time is under 1.1 ns (half of 2.2 ns). The shortest is 1.38 ns high at fast, where the clock is high for 44% of its period. The kit's min_pulse_width for sg13g2_dfrbp_1 in the slow Liberty (slow_1p08V_125C) is 0.18 to 0.21 ns at the smallest clock slew.
+- Both powerup runs gave no clock edge before start. The second start followed the first done by 23.2 ns at slow and 17.3 ns at fast.
+- At slow the code of 100 meets the `convert` row with no margin, and the conversion takes 973 ns against 1000 ns.
+
+### Start-up and bias loop at the skewed corners
+
+| Bench | Corner | settle_margin_ns | min_period_ns | Settled period (ns) | Overshoot n / p (%) | Phase margin (deg) | Command |
+|---|---|---|---|---|---|---|---|
+| startup | sf | 41.15 | 4.842 | 5.155 | 7.5 / 7.4 | | `signoff sim benches/runs.toml startup --corner sf --samples 0 -j 1 --out /tmp/haytick/outside/startup_sf` |
+| startup | fs | 35.26 | 4.693 | 5.005 | 9.7 / 9.8 | | `signoff sim benches/runs.toml startup --corner fs --samples 0 -j 1 --out /tmp/haytick/outside/startup_fs` |
+| bias_loop | sf | | | | | 64.32 | `signoff sim benches/runs.toml bias_loop --corner sf --samples 0 -j 1 --out /tmp/haytick/outside/bias_loop_sf` |
+| bias_loop | fs | | | | | 62.88 | `signoff sim benches/runs.toml bias_loop --corner fs --samples 0 -j 1 --out /tmp/haytick/outside/bias_loop_fs` |
+
+Both corners meet the start-up row (margin at least 0), the 2.2 ns period and the 60 degree margin. bias_loop reads x - v23 of -0.15 mV at sf and -0.10 mV at fs, with 43.8 dB of DC loop gain at both.
+
+### Crossings
+
+The crossing corners are in `benches/runs.toml`, copied from `benches/blocks/vco.toml`. They lie outside the specification's locked corners, so a miss here is a finding and no row of CI.
+
+| Corner | process, VDD, temp, passives | Code at 2 pF (fractional) | Conversion (ns) | settle_margin_ns | min_period_ns (settled) | Limits missed |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.08 V, -20 C, typ | 100 (98.72) | 781.7 | 58.37 | 6.204 (6.450) | none, code exactly at 100 |
+| ff_hot_low | ff, 1.08 V, 85 C, typ | 110 (108.64) | 607.4 | 23.41 | 4.411 (4.648) | none |
+| ss_bcs | ss, 1.08 V, -20 C, bcs | 99 (97.32) | 600.6 | 39.89 | 4.765 (4.964) | code under 100 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 103 (101.55) | 745.3 | 49.05 | 5.435 (6.161) | none |
+
+Commands, with C the corner: `signoff sim benches/runs.toml convert --corner C --samples 0 -j 1 --out /tmp/haytick/outside/convert_C` and `signoff sim benches/runs.toml startup --corner C --samples 0 -j 1 --out /tmp/haytick/outside/startup_C`.
+
+- ss_bcs misses the code row by one LSB, and ss_cold meets it with none to spare. The fractional code is under 100 at both, at 97.3 and 98.7.
+- The VCO unit current overshoots its settled value by 9.9% at ff_wcs and by 9.7 to 9.8% at fs, where the design review (R2-2) records 0.7 to 6.7%. The start-up clock then runs 12% faster than settled at ff_wcs (5.44 against 6.16 ns). That is still far above 2.2 ns. The startup bench was not run at fast here.
+- The mean vdda current during conversion is 161, 224, 208 and 239 uA at ss_cold, ff_hot_low, ss_bcs and ff_wcs.
+
+### One-stage ring bench (DR21)
+
+`benches/blocks/vco_stage.sp` runs the schematic stage, which carries no wiring load because the ring is drawn. The drawn ring adds 1.9 to 5.3 fF on each stage node. The bench steps its own supply over 1.08, 1.20 and 1.32 V at each corner. Every step found all eight crossings.
+
+| Corner | Restore lag, rising (ps) | Restore lag, falling (ps) | Lag change 1.08 to 1.32 V, rise / fall (ps) | Time outside the ramp (ns) | Ramp to mid-supply (ns) | tout_change_ps | k_change_est_pct |
+|---|---|---|---|---|---|---|---|
+| typ | 949.1 / 929.0 / 970.6 | 669.9 / 605.5 / 600.7 | +21.5 / -69.2 | 1.208 / 1.138 / 1.142 | 0.948 | 70.1 | 3.36 |
+| slow | 1414 / 1195 / 1125 | 1090 / 893.3 / 819.7 | -289.5 / -270.2 | 1.972 / 1.692 / 1.575 | 1.318 | 397.0 | 13.19 |
+| fast | 689.3 / 692.2 / 722.1 | 458.1 / 443.9 / 450.1 | +32.8 / -8.0 | 0.774 / 0.751 / 0.760 | 0.622 | 22.8 | 1.66 |
+| ss_bcs | 959.9 / 802.0 / 726.8 | 758.5 / 602.0 / 513.2 | -233.1 / -245.3 | 1.176 / 0.968 / 0.860 | 0.792 | 316.6 | 17.99 |
+
+The three figures in a cell are at 1.08, 1.20 and 1.32 V. Commands: `signoff sim benches/blocks/vco.toml vco_stage --corner C --samples 0 -j 1 --out /tmp/haytick/outside/vco_stage_C` for slow, fast and ss_bcs, and the same with `--out /tmp/haytick/outside/vco_stage_try` for typ.
+
+- The restore lag moves 8 to 290 ps from 1.08 to 1.32 V, against the plan's 9 ps at slow and 3.5 ps at fast. Both edges miss at every corner.
+- The time outside the ramp is longer than the ramp itself at every corner (1.14 against 0.95 ns at typ). At ss_bcs it is 1.22 times the ramp at 1.20 V, and the estimated k change is the largest there at 18%. This is probably why the code falls to 99 at ss_bcs. Against ss_cold, the bcs passives make R_d 0.75 times as large, while the settled clock period only falls from 6.45 to 4.96 ns (1.30 times the rate), because the restore time does not scale with the ramp.
+- The ramp of the built stage is 0.62 to 1.32 ns, about half of the plan's 1.17 to 3.0 ns.
+- The ring configuration needed `vco_stage` and `vco_bias` as cells before the bench could run, since signoff copies only the subcircuits of listed cells. Our first try at each corner stopped on "unknown subckt" before any simulation. The typical run was then made once as the check of the fixed configuration.
+
+### Not run
+
+Every run asked for was made once. Nothing was run at other corners, at other capacitances, or under mismatch. The startup_clock_period row belongs to `signoff/haytick.toml` alone, so signoff did not judge min_period_ns in these runs. The figures above are compared with 2.2 ns here by hand.
 
 ## Clock gate
 

@@ -175,4 +175,4 @@ column gives the state of the schematic first cut and names the run behind it.
      - Every converter bench now starts 30 ns after a supply ramp from 0 V, so no bench starts from an idle state that settled over a long time, and the cause of the failed idle operating point at ss and -20 C is not known.
      - moderate
      - Find the node that stops the idle operating point and give every disabled analog node a level on run or ring_en.
-     - Not run. The back-to-back bench (second conversion after 20 ns idle) is the nearest case.
+     - Run once outside CI on the schematic at slow (design notes, Idle operating point, cause). The idle state is unique, with the bias off and every node defined, and a nodeset, KLU or a 1 Tohm shunt reach it. The failure is the solver's route, with about 20 nodes set by leakage alone, and clamps on twelve of them did not cure it, so no circuit change was made. The benches keep the supply ramp, and the back-to-back bench (second conversion after 20 ns idle) still covers a start from idle. Closed without a circuit change.

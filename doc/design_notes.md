@@ -27,7 +27,8 @@ These notes keep each failure met while the first cut was built, with its cause 
 
 - We rejected three other settings. `xtrtol=7` made the Icarus shim report time reversals (47 in one run at typ, 135 in a start-up run at fast), so the logic may have seen an edge at the wrong time. A 200 ps step limit moved the fractional code to 113.47 (0.57% over the reference, against 0.25% at 100 ps) and the shortest start-up period at fast by 5%, while the code at slow sits at its limit of 100. Gear took 50% longer.
 
-- **Idle operating point at ss and -20 C.** The supply decks at slow and -20 C stopped at their initial point at 1.20 and 1.32 V (gmin and source stepping both failed, `signoff sim signoff/haytick.toml supply --corner slow`). Every converter bench now ramps vdda and vddd from 0 V over 10 ns, pulses rst_n at 12 ns and starts at 40 ns, and the same decks then ran. The node that stops the idle operating point was not found (design review DR30).
+- **Idle operating point at ss and -20 C.** The supply decks at slow and -20 C stopped at their initial point at 1.20 and 1.32 V (gmin and source stepping both failed, `signoff sim signoff/haytick.toml supply --corner slow`). Every converter bench now ramps vdda and vddd from 0 V over 10 ns, pulses rst_n at 12 ns and starts at 40 ns, and the same decks then ran. The node that stops the idle operating point was not found then (design review DR30).
+- **Idle operating point, cause.** We reran the idle converter on the schematic with the supplies at VDD from t = 0, once outside CI with plain ngspice on the slow deck of `signoff sim signoff/haytick.toml convert --corner slow --schematic` (vinit set to VDD). The idle state is unique and well defined. run, ring_en and bias_en are low, the ring is held at 0 1 0 1 0, the bias is off with its tail string open and its gates clamped, and vdda draws 0.97 nA. A nodeset, `.option klu` and `.option rshunt=1e12` each reach the same state within 50 mV on all 276 nodes. What fails is the solver's route to it. The first Newton step from zero is already NaN on the vdda nodes, and about 20 nodes (in the bias, the comparator tail, the ring's cascode and restore stacks and the XOR stacks) are set only by leakage, so a 1 nA/V shunt moves each of them by 0.1 to 1 V. A plain `op` cannot source-step the fixture's supplies, because a PWL source without a DC value is scaled only during a transient's initial point. In a transient the current schematic stops only at slow and 1.32 V, where KLU or a 1 to 10 Tohm shunt converge. Clamps on twelve of the leakage nodes did not cure it, so no circuit change was made, and the benches keep the supply ramp from 0 V.
 - **Sweep steps side by side.** The supply, sensitivity and temperature steps now run as three ngspice processes at once. In the first sign-off run with this change one step at fs and 85 C failed with an unknown subcircuit, because each step's deck rewrote the shared top-level file while another step was reading it. All decks are now written before the first run starts. The steps have since gone back to one after another (CI run time, above), and the decks are still all written first.
 - **Bias loop at ff and 85 C.** With the divider at 4 over 8 units, the loop bench's operating point stalled on the R_b string at fast on the schematic (`make schematic`). A first guess of 2/3 VDD at x and v23 (`.nodeset`) lets it converge, with the same figures at typ and slow.
 

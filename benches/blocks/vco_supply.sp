@@ -39,9 +39,10 @@ Bclk clk 0 V = tanh((v(ph1)-v(vmid))/5m)*tanh((v(ph2)-v(vmid))/5m)*tanh((v(ph3)-
 
 .option method=gear reltol=1e-4
 .save v(clk) v(vdda_vco) i(Vvco) i(Vxb)
-* A 25 ps step limit moves k by 0.05% and the high and low times by 12 ps against 5 ps
-* on the extracted ring at typ, in a quarter of the run time.
-.tran 25p 780n
+* At a 10 ps step limit k moves by 0.04 points or less and the high times by 15 ps against
+* 5 ps on the extracted ring, in half the time. At 25 ps the first edge of the 1.32 V step
+* at fast was measured at -1.1 s, so that step gave no figure.
+.tran 10p 780n
 
 .control
 run

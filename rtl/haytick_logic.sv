@@ -84,12 +84,14 @@ module haytick_logic (
             count <= count + 12'd1;
 
     // OUTPUT REGISTER
-    // The code pins hold the last result and change once, as done rises. Driven
-    // from the counter, they toggled at the clock rate through the whole measurement.
+    // The code pins hold the last result and change once, on the edge that ends the
+    // charge phase, one clock before done rises, so a user who samples on done sees a
+    // settled code. Driven from the counter, they toggled at the clock rate through the
+    // whole measurement. The count no longer moves on that edge.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             code <= '0;
-        else if (stopping && run)
+        else if (charging && (trip_sync[1] || count == CODE_FULL))
             code <= count;
 
     // SWITCHES

@@ -53,6 +53,8 @@ module haytick_logic_tb;
     int  switch_mismatches = 0;
     int  trips_while_idle = 0;
     int  code_changes_in_run = 0;
+    int  code_late = 0;
+    real code_change_ns = -1.0;
     real trip_rise_ns = -1.0;
 
     always @(posedge run)
@@ -74,10 +76,18 @@ module haytick_logic_tb;
     always @(posedge trip_model)
         trip_rise_ns = $realtime;
 
-    // The result lands on the edge where run falls, so the check waits a picosecond.
+    // The result lands on the edge that ends the charge phase, so the check waits a
+    // picosecond. Done must then rise on a later edge.
     always @(code)
-        #0.001 if (run && rst_n)
+        #0.001 if (dut.charging && rst_n)
             code_changes_in_run++;
+
+    always @(code)
+        code_change_ns = $realtime;
+
+    always @(posedge done)
+        if ($realtime - code_change_ns < 1.0)
+            code_late++;
 
     always @(run or chg_n)
         #0.001 if (chg_n !== ~run)
@@ -300,8 +310,10 @@ module haytick_logic_tb;
             $sformatf("codes %0d and %0d", first_code, code));
         check("counter cleared in the reset phase", code_at_charge == 0,
             $sformatf("count %0d when the charge began", code_at_charge));
-        check("code pins still while run is high", code_changes_in_run == 0,
+        check("code pins still in the charge phase", code_changes_in_run == 0,
             $sformatf("%0d changes", code_changes_in_run));
+        check("code loaded a clock before done rises", code_late == 0,
+            $sformatf("%0d conversions with done less than 1 ns after a code change", code_late));
 
         // Whole-run monitors
         check("charge switch on exactly while run is high", switch_mismatches == 0,

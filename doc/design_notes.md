@@ -11,14 +11,16 @@ These notes keep each failure met while the first cut was built, with its cause 
 - **Sign-off on the limits file.** The first clean-clone CI run failed in 21 s, because `make signoff` ran `signoff run` on every `signoff/*.toml`, the locked limits file among them. Fix: the Makefile leaves out `*.limits.toml`.
 - **Run time.** One converter run at typical took 476 s with `method=gear reltol=1e-4`. 92% of it was device evaluation, and ngspice cuts trtol to 1 whenever XSPICE devices are present. With the trapezoidal rule and `xtrtol=3` the same run takes about 100 s, and the fractional code moves from 131.36 to 131.21 (0.1%). `xtrtol=7` takes 65 s but moves it by 0.5%, so 3 is kept. The comparison ran on one typical run, outside CI.
 
-- **Code pins toggling during the measurement.** The code outputs came straight from the counter, so twelve pins and their output buffers switched at the clock rate through the whole charge phase, on the same chip as the comparator ramp, and every toggle was a breakpoint for ngspice. The code now comes from an output register that takes the count on the edge where run falls. The logic bench checks that the code pins stay still while run is high and that the counter, not the pins, is cleared in the reset phase (39 checks). On the extracted core at typ the converter run takes 12% less time, and the fractional code moves from 113.079 to 113.098.
+- **Code pins toggling during the measurement.** The code outputs came straight from the counter, so twelve pins and their output buffers switched at the clock rate through the whole charge phase, on the same chip as the comparator ramp, and every toggle was a breakpoint for ngspice. The code now comes from an output register. On the extracted core at typ the converter run takes 12% less time, and the fractional code moves from 113.079 to 113.098.
+- **Code loaded with done.** The first output register took the count on the edge where run falls, which is also the edge where done rises. In the next clean-clone CI run the 30 mismatch samples read codes from 4 to 122 at done while their fractional codes were 108 to 120, so the spread read 42%. The bench reads the code where done crosses half supply, and with mismatch the code bits and done came through their buffers in either order. A user who samples the code on done would see the same race. Fix: the register takes the count on the edge that ends the charge phase, one clock before done. The count does not move on that edge. The logic bench checks that the code pins stay still in the charge phase and that no code change comes less than 1 ns before done (40 checks).
+- **Planted logic fault.** With the output register, the old planted fault (a counter that wraps at 4095) no longer reaches the pins: the register takes 4095 on the same edge on which the counter wraps, and the counter stops there. It became an equivalent change, so it was replaced by the slip above, a register loaded on the done edge (`tests/faults/code_with_done.patch`), which the load check catches.
 - **CI run time.** The clean-clone CI run took 42 to 50 minutes, over the 30 that CI aims at. We profiled one converter run at typ on the extracted core (`rusage all`, 138 s on one core). 74% of it was device evaluation and 19% matrix factoring in ngspice's default sparse solver, at 4.9 Newton iterations per time point. Each change below was compared at typ with the same deck without it, and the start-up bench also at slow and fast. At slow the converter with the first three changes gives code 100 and 972.7 ns, as the CI run did (100, 973 ns). The reference is the same deck at `reltol=1e-4`, a 20 ps step limit and `xtrtol=1` (684 s), whose fractional code is 112.83.
 
 | Change | Run time | Figures |
 |---|---|---|
 | KLU solver (`[spice] options = "klu"`) | factoring 27 s to 5 s | fractional code 113.088 against 113.079 |
 | Output loads as 2.3 fF, the Liberty input of a kit buffer | 7% less | 113.111 |
-| Output register on the code pins | 12% less | 113.098 |
+| Output register on the code pins (first version, loaded with done) | 12% less | 113.098 |
 | All three together | 132 s against 198 s beside it (one core each, machine loaded) | 113.086, code 115, 684.6 ns |
 | Start-up bench at 100 ps and 0.55 us (from 50 ps, 0.7 us) | 60% less | shortest period 3.162 against 3.149 ns at fast, settle margin 80.9 against 81.0 ns at slow |
 | Ring supply bench at 10 ps (from 5 ps) | 45% less | k change 4.768, 13.470 and 1.806% against 4.771, 13.473 and 1.796% at typ, slow and fast. At 25 ps the first edge of the 1.32 V step at fast was measured at -1.1 s, and that corner gave no figure in a CI run, which we stopped |

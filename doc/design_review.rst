@@ -120,7 +120,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - A start-up boost that reaches the starve devices can clock the logic faster than its closed 2.2 ns period at slow transistors, 1.08 V, 85 C and bcs passives.
      - serious
      - A row for the shortest clock period from the first edge, boost included, at that crossing.
-     - ``startup_clock_period`` row of the project (``startup.min_period_ns`` at least 2.2 ns) at typ, slow, fast and the ``slow_hot`` corner. The boost grows current and diode width together. On the schematic first cut the VCO unit current overshot by 0.7 to 6.7% (2.32 ns at fast, 4.49 ns at slow_hot). On the drawn core it overshoots by 7.4% at fast in CI, and by 9.7 to 9.9% at fs and at ff with wcs passives outside CI, where the start-up clock runs 12% faster than settled. The row is met at every corner, with 3.15 ns at fast as the shortest (CI run in the README).
+     - ``startup_clock_period`` row of the project (``startup.min_period_ns`` at least 2.2 ns) at typ, slow, fast and the ``slow_hot`` corner. The boost grows current and diode width together. On the schematic first cut the VCO unit current overshot by 0.7 to 6.7% (2.32 ns at fast, 4.49 ns at slow_hot). On the drawn core it overshoots by 0.1% at slow_hot to 10.6% at slow in CI, and by 9.7 to 9.9% at fs and at ff with wcs passives outside CI, where the start-up clock runs 12% faster than settled. The row is met at every corner, with 3.16 ns at fast as the shortest (CI run in the README).
    * - DR20
      - The first cut ran the ring at the counter rate. Its restoring inverters and switch-node charge held a third of the period, so T I / (C_L VDD) moved 26 to 33% over supply.
      - serious
@@ -155,7 +155,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - The drawn ring ran at 0.64 of its schematic rate (131 against 204 MHz at typ), so on the extracted core the code at 2 pF, the sensitivity and the slow conversion time all miss.
      - serious
      - Shorter ring-node wires, then C_L and the stage current sized on the extracted netlist.
-     - The stage was redrawn with o, c and q local (1.9 to 2.0, 3.3 to 3.4 and 4.1 to 5.3 fF), and the extracted ring runs at 197.5 MHz at typ (``signoff sim signoff/vco.toml vco_supply --corner typ``). ``vco_supply`` in ``signoff run signoff/vco.toml`` and every converter row on the extracted core.
+     - The stage was redrawn with o, c and q local (1.9 to 2.0, 3.3 to 3.4 and 4.1 to 5.3 fF), and the extracted ring runs at 197.5 MHz at typ (``signoff sim signoff/vco.toml vco_supply --corner typ``). In the CI run of commit 9d1b3fb (README, Results) the code at 2 pF is 115, 100 and 113 and the conversion time at slow 973 ns, both met, while the sensitivity at slow is 46 codes/pF and stays open (DR25).
    * - DR27
      - On the extracted ring the cap_cmim share of a ring node is 55 to 64%, under the plan's 85%, so the code follows wire and device capacitance.
      - moderate

@@ -37,61 +37,61 @@ Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml
 | convert_typ | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | slow | 116 | 100 | transistors | met |
-| convert | at least 100, at most 4094 LSB | fast | 126 | 112 | transistors | met |
-| conversion_time | at most 1000 ns | typ | 667 | 684 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fast | 126 | 113 | transistors | met |
+| conversion_time | at most 1000 ns | typ | 667 | 685 | transistors | met |
 | conversion_time | at most 1000 ns | slow | 941 | 973 | transistors | met |
-| conversion_time | at most 1000 ns | fast | 442 | 452 | transistors | met |
+| conversion_time | at most 1000 ns | fast | 442 | 455 | transistors | met |
 | sensitivity | at least 50 codes/pF | typ | 61 | 53 | transistors | met |
 | sensitivity | at least 50 codes/pF | slow | 54 | 46 | transistors | missed, pending |
-| sensitivity | at least 50 codes/pF | fast | 58 | 50 | transistors | met |
+| sensitivity | at least 50 codes/pF | fast | 57 | 51 | transistors | met |
 | supply_change | at most 3 % | typ temp=-20 | 3.76 | 6.03 | transistors | missed, pending |
 | supply_change | at most 3 % | typ temp=85 | 1.57 | 2.68 | transistors | met |
 | supply_change | at most 3 % | slow temp=-20 | 10.4 | 11.9 | transistors | missed, pending |
 | supply_change | at most 3 % | slow temp=85 | 6.5 | 8.33 | transistors | missed, pending |
 | supply_change | at most 3 % | fast temp=-20 | 1.47 | 1.67 | transistors | met |
-| supply_change | at most 3 % | fast temp=85 | 2.33 | 0.885 | transistors | met |
-| supply_change | at most 3 % | fs temp=-20 | 4.48 | 5.98 | transistors | missed, pending |
+| supply_change | at most 3 % | fast temp=85 | 1.56 | 0.885 | transistors | met |
+| supply_change | at most 3 % | fs temp=-20 | 3.73 | 5.98 | transistors | missed, pending |
 | supply_change | at most 3 % | fs temp=85 | 0.769 | 1.75 | transistors | met |
-| supply_change | at most 3 % | sf temp=-20 | 4.55 | 6.09 | transistors | missed, pending |
-| supply_change | at most 3 % | sf temp=85 | 2.42 | 2.75 | transistors | met |
-| supply_change | at most 3 % | slow_hot temp=-20 | 16.2 | 18 | transistors | missed, pending |
-| supply_change | at most 3 % | slow_hot temp=85 | 11.1 | 13 | transistors | missed, pending |
+| supply_change | at most 3 % | sf temp=-20 | 3.82 | 6.09 | transistors | missed, pending |
+| supply_change | at most 3 % | sf temp=85 | 1.63 | 2.75 | transistors | met |
+| supply_change | at most 3 % | slow_hot temp=-20 | 16.2 | 17.1 | transistors | missed, pending |
+| supply_change | at most 3 % | slow_hot temp=85 | 11.8 | 13 | transistors | missed, pending |
 | temperature_change | at most 4 % | slow | 0.855 | 0.99 | transistors | met |
-| temperature_change | at most 4 % | fast | 6.15 | 6.03 | transistors | missed, pending |
-| supply_current | at most 300 uA | typ | 218 | 216 | transistors | met |
-| inl | at most 1 LSB | typ |  | 0.18 | model | met |
+| temperature_change | at most 4 % | fast | 6.15 | 5.17 | transistors | missed, pending |
+| supply_current | at most 300 uA | typ | 217 | 216 | transistors | met |
+| inl | at most 1 LSB | typ |  | 0.179 | model | met |
 | inl | at most 1 LSB | slow |  | 0.187 | model | met |
 | inl | at most 1 LSB | fast |  | 0.114 | model | met |
 | model_agreement | at most 2 % | typ |  | 0 | model | met |
 | model_agreement | at most 2 % | slow |  | 0 | model | met |
-| model_agreement | at most 2 % | fast |  | 0.893 | model | met |
+| model_agreement | at most 2 % | fast |  | 0 | model | met |
 | bias_stability | at least 60 deg | typ | 69 | 63.6 | transistors | met |
 | bias_stability | at least 60 deg | slow | 68.6 | 62.5 | transistors | met |
 | bias_stability | at least 60 deg | fast | 72.2 | 68.3 | transistors | met |
 | bias_startup | at least 0 ns | typ | 35.4 | 40.6 | transistors | met |
-| bias_startup | at least 0 ns | slow | 69.1 | 81 | transistors | met |
+| bias_startup | at least 0 ns | slow | 69 | 80.9 | transistors | met |
 | bias_startup | at least 0 ns | fast | 15.3 | 17.2 | transistors | met |
 | logic_bench | at most 0 | typ |  | 0 | RTL | met |
-| logic_checks | at least 20 | typ |  | 38 | RTL | met |
+| logic_checks | at least 20 | typ |  | 40 | RTL | met |
 | logic_reset | at most 0 | typ |  | 0 | RTL | met |
 | flow_period | at most 2.5 ns | typ |  | 2.2 | routed logic | met |
 | flow_derate | at least 5 % | typ |  | 5 | routed logic | met |
-| setup_slow | at least 0 ns | typ |  | 0.19 | routed logic | met |
-| hold_slow | at least 0 ns | typ |  | 0.294 | routed logic | met |
-| setup_fast | at least 0 ns | typ |  | 1.12 | routed logic | met |
-| hold_fast | at least 0 ns | typ |  | 0.124 | routed logic | met |
+| setup_slow | at least 0 ns | typ |  | 0.218 | routed logic | met |
+| hold_slow | at least 0 ns | typ |  | 0.292 | routed logic | met |
+| setup_fast | at least 0 ns | typ |  | 1.17 | routed logic | met |
+| hold_fast | at least 0 ns | typ |  | 0.123 | routed logic | met |
 | route_violations | at most 0 | typ |  | 0 | routed logic | met |
-| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2798 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2797 | model | stretch, met |
 | conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3914 | model | stretch, met |
 | conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1837 | model | stretch, met |
 | conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2805 | model | stretch, met |
 | conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2798 | model | stretch, met |
 | conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1937 | model | stretch, met |
-| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0236 | transistors | stretch, missed |
-| startup_clock_period | at least 2.2 ns | typ | 4.12 | 4.76 | transistors | met |
-| startup_clock_period | at least 2.2 ns | slow | 6.67 | 7.77 | transistors | met |
-| startup_clock_period | at least 2.2 ns | fast | 2.73 | 3.15 | transistors | met |
-| startup_clock_period | at least 2.2 ns | slow_hot | 3.26 | 3.92 | transistors | met |
+| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0234 | transistors | stretch, missed |
+| startup_clock_period | at least 2.2 ns | typ | 4.08 | 4.74 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow | 6.61 | 7.75 | transistors | met |
+| startup_clock_period | at least 2.2 ns | fast | 2.73 | 3.16 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow_hot | 3.19 | 3.89 | transistors | met |
 
 The drawn cells have their own sign-off, with DRC, LVS and extraction:
 
@@ -99,7 +99,7 @@ The drawn cells have their own sign-off, with DRC, LVS and extraction:
 |---|---|---|---|---|---|
 | rarray | rarray_charge | 541 | 752 | 355 | SIGNOFF PASS |
 | bias | bias_stability | 63.6 | 62.5 | 68.3 | SIGNOFF PASS |
-| vco | vco_supply | 4.77 | 13.5 | 1.8 | SIGNOFF OPEN |
+| vco | vco_supply | 4.77 | 13.5 | 1.81 | SIGNOFF OPEN |
 
 ## Curves
 

@@ -27,6 +27,7 @@ These notes keep each failure met while the first cut was built, with its cause 
 | Sweep steps one after another in each sign-off job (from three at once) | about 17% more conversions a minute, estimated from the timeline of the last CI run | none |
 | Model clock deck stopped at 400 ns (from 600 ns), two ramps at a time | a third less for the clock | at typ, f_clk 197.70 against 197.69 MHz, INL 0.179 against 0.180 LSB, agreement 0% |
 
+- With all of these, the clean-clone CI run of commit 9d1b3fb took 27 minutes 52 seconds, against 42 to 50 minutes before.
 - We rejected three other settings. `xtrtol=7` made the Icarus shim report time reversals (47 in one run at typ, 135 in a start-up run at fast), so the logic may have seen an edge at the wrong time. A 200 ps step limit moved the fractional code to 113.47 (0.57% over the reference, against 0.25% at 100 ps) and the shortest start-up period at fast by 5%, while the code at slow sits at its limit of 100. Gear took 50% longer.
 
 - **Idle operating point at ss and -20 C.** The supply decks at slow and -20 C stopped at their initial point at 1.20 and 1.32 V (gmin and source stepping both failed, `signoff sim signoff/haytick.toml supply --corner slow`). Every converter bench now ramps vdda and vddd from 0 V over 10 ns, pulses rst_n at 12 ns and starts at 40 ns, and the same decks then ran. The node that stops the idle operating point was not found then (design review DR30).
@@ -98,7 +99,7 @@ A second designer's ring D6 (C_L 34.6 fF, restore starved at I_b/8 with 0.35 um 
 - **Charge switch.** The 4u/0.13u charge switch was near 640 ohm at slow, 0.3% of R_d, and its change over supply reaches the code (DR24). It is now 16u/0.13u in eight fingers, under 300 ohm at slow. Its larger gate charge now comes at the start of the run, not at the charge start.
 - **R_d of 12 units and a reset phase of 14 cycles.** With the slow ring (133 MHz at slow), the code at 2 pF was 96 at slow and the sensitivity 48 codes/pF at fast, both under their limits, while the slow conversion took 944 ns. On the extracted core with the kick removed, the bias settles within 1% 50.7, 65.6 and 47.9 ns after start at typ, slow and fast, so 20 reset cycles were far more than needed. R_d grew from 11 to 12 units and the reset phase fell to 14 cycles. The array is now 12 R_d units, 4 R_b units and a divider of 4 over 8 units, 28 units in two rows of 14 with every unit's partner point-symmetric about the centre, and the divider draws 5.1 uA instead of 7 uA. Runs on the extracted rarray and bias, with the ring on its schematic (`signoff sim signoff/haytick.toml convert --corner typ,slow,fast` and `startup` in a copy of the tree before the ring was drawn): code 119, 105 and 115, conversion time 681, 959 and 450 ns, and start-up margins of 39.3, 76.7 and 13.6 ns at typ, slow and fast. R_d of 13 units would give about 1014 ns at slow even with 12 reset cycles.
 - **Supply and temperature steps.** The first supply and temperature decks stepped vdd and temperature with alterparam and reset inside one deck. After reset, d_cosim reported 0 of its 4 inputs and 16 outputs, and every step failed. Each step is now its own ngspice run (`haytick/sweep.py`), with the sign-off header and cells and one override line.
-- **Mismatch spread.** The stretch row reads 2.36% at 2 pF over the 30 fixed-seed samples of the CI run of commit 81a38b7, against 1%. We split each sample's code into the clock rate and the charge time, read from the clock, the reset switch and the trip in its raw file. The clock rate spreads by 2.38% and the charge time by 0.45%, with a correlation of -0.17, so the ring's current and its copy of the bias dominate, as the plan's budget expected, and the R_d to R_b ratio and the comparator do not. The vbp and vbn diodes and their copies in the ring were not resized. Both cells are drawn, so a resize is a redraw of bias and vco and a new ring characterisation, which this round did not reach.
+- **Mismatch spread.** The stretch row reads 2.36% at 2 pF over the 30 fixed-seed samples of the CI run of commit 81a38b7, and 2.34% in the run of 9d1b3fb, against 1%. We split each sample's code into the clock rate and the charge time, read from the clock, the reset switch and the trip in its raw file. The clock rate spreads by 2.38% and the charge time by 0.45%, with a correlation of -0.17, so the ring's current and its copy of the bias dominate, as the plan's budget expected, and the R_d to R_b ratio and the comparator do not. The vbp and vbn diodes and their copies in the ring were not resized. Both cells are drawn, so a resize is a redraw of bias and vco and a new ring characterisation, which this round did not reach.
 - **Bias current ripple.** In the converter the VCO edges kick vbp and vbn, and the current of a sense unit swings by about 20% within a cycle at typical. The start-up figure therefore compares means over whole clock periods with the mean of the last 40 periods.
 
 ## Bias

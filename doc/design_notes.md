@@ -154,6 +154,20 @@ Each run below was made once, outside CI, on the schematic.
 
 The start-up row fails at fast. The slow code, the slow sensitivity, the supply row (22 to 34%) and the temperature row (5.2% at slow, 4.2% at fast) fail through the VCO.
 
+The findings from DR20 onward were run on the drawn core: in the CI run of commit 9d1b3fb (README, Results), or once outside CI where the row names no sign-off run.
+
+| Finding | Run | typ | slow | fast |
+|---|---|---|---|---|
+| DR20 | `signoff run signoff/vco.toml` in CI, k change over 1.08 to 1.32 V (%) | 4.77 | 13.47 | 1.81 |
+| DR21 | `signoff sim benches/blocks/vco.toml vco_stage`, restore lag change from 1.08 to 1.32 V, rise / fall (ps) | +21.5 / -69.2 | -289.5 / -270.2 | +32.8 / -8.0 |
+| DR22 | `signoff sim benches/runs.toml powerup` and `back_to_back`, shortest clock period (ns) | 4.54 | 7.54 | 3.14 |
+| | shortest high time (ns) | 2.07 | 3.60 | 1.38 |
+| DR25 | `signoff run signoff/haytick.toml` in CI, sensitivity (codes/pF) | 53 | 46 | 51 |
+| DR26 | `signoff run signoff/vco.toml` in CI, clock at 1.20 V (MHz) | 197.5 | 135.3 | 294.8 |
+| DR26 | `signoff run signoff/haytick.toml` in CI, code at 2 pF | 115 | 100 | 113 |
+
+The typical DR22 figures are from the schematic runs under Clock gate. DR25 stays open at slow, and DR20 and DR21 at typ and slow.
+
 ## Crossings and skewed corners
 
 We ran each block's shortest bench once at the crossings that the specification's ranges allow, with corners added to the block configurations in `benches/blocks/`. These runs are outside CI. Passives are typical unless named.

@@ -154,7 +154,7 @@ Each run below was made once, outside CI, on the schematic.
 
 The start-up row fails at fast. The slow code, the slow sensitivity, the supply row (22 to 34%) and the temperature row (5.2% at slow, 4.2% at fast) fail through the VCO.
 
-The findings from DR20 onward were run on the drawn core: in the CI run of commit 9d1b3fb (README, Results), or once outside CI where the row names no sign-off run.
+The findings from DR20 onward were run in the CI run of commit 9d1b3fb (README, Results) on the drawn core, or once outside CI where the row names `signoff sim`. The one-stage bench runs the schematic stage, and the power-up and back-to-back runs at slow and fast ran on the drawn core.
 
 | Finding | Run | typ | slow | fast |
 |---|---|---|---|---|

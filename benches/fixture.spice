@@ -22,8 +22,8 @@ Xdut vdda vddd 0 csense start rst_n
 
 * OUTPUT LOADS
 * Each output drives the input of a kit buffer, 2.3 fF in its Liberty view. A capacitor
-* stands for it, since the outputs come from the IP's own buffers and the load's switching
-* cost a tenth of the run time.
+* stands for it, since the outputs come from the IP's own buffers and the load buffers
+* took about 7% of the run time.
 Cl_done done 0 2.3f
 Cl_c11 code11 0 2.3f
 Cl_c10 code10 0 2.3f

@@ -39,8 +39,8 @@ Bclk clk 0 V = tanh((v(ph1)-v(vmid))/5m)*tanh((v(ph2)-v(vmid))/5m)*tanh((v(ph3)-
 
 .option method=gear reltol=1e-4
 .save v(clk) v(vdda_vco) i(Vvco) i(Vxb)
-* At a 10 ps step limit k moves by 0.01 points or less and the high times by 15 ps against
-* 5 ps on the extracted ring, in half the time. At 25 ps the first edge of the 1.32 V step
+* At a 10 ps step limit k moves by 0.01 points or less and the shortest high and low times
+* by 4 ps against 5 ps on the extracted ring, in about half the time. At 25 ps the first edge of the 1.32 V step
 * at fast was measured at -1.1 s, so that step gave no figure.
 .tran 10p 780n
 

@@ -99,7 +99,7 @@ The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clon
 | startup_clock_period | at least 2.2 ns | slow_hot | 3.19 | 3.89 | transistors | met |
 <!-- end of results -->
 
-The CI run took 27 minutes 52 seconds of wall time on 8 cores, under the 30 minutes that CI aims at. The converter's configuration is the long part: 30 mismatch conversions, 36 supply steps, the model at six corners and the planted comparator fault at three. The cell configurations run beside it and took about 8 minutes. One converter run at typical (`make typ CSENSE=2p`) takes about 1.5 minutes on one core. The design notes (Logic and simulation, CI run time) give what was changed to get there.
+The CI run took 27 minutes 52 seconds of wall time on 8 cores, under the 30 minutes that CI aims at. The converter's configuration is the long part: 30 mismatch conversions, 36 supply steps, the model at six corners and the planted comparator fault at three. The cell configurations run beside it and took about 8 minutes. One converter run at typical (`make typ CSENSE=2p`) took 2.2 minutes on one core of a loaded machine. The design notes (Logic and simulation, CI run time) give what was changed to get there.
 
 ## Tools
 

@@ -23,7 +23,7 @@ These notes keep each failure met while the first cut was built, with its cause 
 | Output register on the code pins (first version, loaded with done) | 12% less | 113.098 |
 | All three together | 132 s against 198 s beside it (one core each, machine loaded) | 113.086, code 115, 684.6 ns |
 | Start-up bench at 100 ps and 0.55 us (from 50 ps, 0.7 us) | 60% less | shortest period 3.162 against 3.149 ns at fast, settle margin 80.9 against 81.0 ns at slow |
-| Ring supply bench at 10 ps (from 5 ps) | 45% less | k change 4.768, 13.470 and 1.806% against 4.771, 13.473 and 1.796% at typ, slow and fast. At 25 ps the first edge of the 1.32 V step at fast was measured at -1.1 s, and that corner gave no figure in a CI run, which we stopped |
+| Ring supply bench at 10 ps (from 5 ps) | about half, on a loaded machine | k change 4.768, 13.470 and 1.806% against 4.771, 13.473 and 1.796% at typ, slow and fast. At 25 ps the first edge of the 1.32 V step at fast was measured at -1.1 s, and that corner gave no figure in a CI run, which we stopped |
 | Sweep steps one after another in each sign-off job (from three at once) | about 17% more conversions a minute, estimated from the timeline of the last CI run | none |
 | Model clock deck stopped at 400 ns (from 600 ns), two ramps at a time | a third less for the clock | at typ, f_clk 197.70 against 197.69 MHz, INL 0.179 against 0.180 LSB, agreement 0% |
 

@@ -34,7 +34,7 @@ A start edge sets run. The bias, divider, comparator and ring power up, the char
 
 The table is written by `make datasheet` (`haytick/datasheet.py`) from two runs. "Core extracted" is `signoff run signoff/haytick.toml`, in which rarray, bias and vco are drawn and simulated from their extracted netlists. "Schematic" is `make schematic`, the same benches with every block from its schematic and no wire estimates in the drawn cells. The comparator, delay generator and outbuf are schematics in both. signoff prints the converter rows as met or missed "on the schematic" for that reason, although the three drawn cells in them are extracted. The model rows come from the real-number model fitted at each corner on the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed logic. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. A row that misses stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.md`) has the same table with plots.
 
-The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clone with an empty HOME (`.ci/run`, which ends in `make test`). It ended SIGNOFF OPEN for the converter and the ring, and SIGNOFF PASS for rarray and bias, with every failure on the pending list and all four planted faults caught. The schematic figures are from `make schematic` on the same commit. The commits after 9d1b3fb change only the documents and the wording of the pending list. Three rows miss on the extracted core, all through the ring: the sensitivity at slow (46 codes/pF), the supply change at seven of the twelve corner and temperature cells (up to 17.1%) and the temperature change at fast (5.17%). The ring's own row (`signoff run signoff/vco.toml`) reads 4.77%, 13.5% and 1.81% at typ, slow and fast. The mismatch spread (stretch) is 2.34% at 2 pF against 1%.
+The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clone with an empty HOME (`.ci/run`, which ends in `make test`). It ended SIGNOFF OPEN for the converter and the ring, and SIGNOFF PASS for rarray and bias, with every failure on the pending list and all four planted faults caught. The schematic figures are from `make schematic` on the same commit. The commits after 9d1b3fb change only the documents, the wording of the pending list and comments in two decks. Three rows miss on the extracted core, all through the ring: the sensitivity at slow (46 codes/pF), the supply change at seven of the twelve corner and temperature cells (up to 17.1%) and the temperature change at fast (5.17%). The ring's own row (`signoff run signoff/vco.toml`) reads 4.77%, 13.5% and 1.81% at typ, slow and fast. The mismatch spread (stretch) is 2.34% at 2 pF against 1%.
 
 <!-- results: written by make datasheet (haytick/datasheet.py) from the runs named above -->
 | Row | Limit | Where | Schematic | Core extracted | From | Status |

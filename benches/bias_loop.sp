@@ -1,106 +1,47 @@
-bias loop gain from the closed-loop response to an injection at v23
+bias loop gain in the converter, reset phase, from an injection at the OTA's v23 input
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* SUPPLY AND CELLS
-Vdd vdda 0 {vdd}
-Ven en 0 {vdd}
-Xra vdda 0 rd_top csense x v23 div_bot rarray
-Xdut vdda 0 en v23i x div_bot vbp vbn bias
-Crd rd_top 0 10f
-Ccs csense 0 1p
+* SUPPLIES AND CONTROLS
+* The reset phase: run high, the charge switch on, the reset switch holding csense at vss,
+* and the ring held in reset, so that its gates load vbp and vbn.
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vrun a_run 0 {vdd}
+Vrsw a_rst_sw 0 {vdd}
+Vchg a_chg_n 0 0
+Vring ring_en 0 0
 
-* INJECTION AT V23
+* ANALOG CORE, WIRED AS IN THE TOP LEVEL
+Xres vdda 0 rd_top csense x v23 div_bot rarray
+Xdelay vdda 0 chg_n rst_sw rd_top csense delay_gen
+Xcomp vdda 0 run csense v23 vbn trip comparator
+Xbias vdda 0 bias_en v23i x div_bot vbp vbn bias
+Xvco vdda 0 ring_en vbp vbn ph1 ph2 ph3 ph4 ph5 vco
+Csensor csense 0 2p
+
+* TOP-LEVEL GATES
+Xbias_en bias_en run ring_en vdda 0 sg13g2_or2_1
+Xout_run run a_run vddd 0 sg13g2_buf_2
+Xout_rsw rst_sw a_rst_sw vddd 0 sg13g2_buf_2
+Xout_chg chg_n a_chg_n vddd 0 sg13g2_buf_2
+Xin_trip trip_b trip vddd 0 sg13g2_buf_1
+
+* TOP-LEVEL WIRE ESTIMATES
+Cw_cs csense 0 20f
+Cw_run run 0 8f
+Cw_trip trip 0 3f
+Cw_chg chg_n 0 4f
+Cw_rsw rst_sw 0 4f
+Cw_vbp vbp 0 6f
+Cw_vbn vbn 0 8f
+
+* INJECTION AT THE OTA'S V23 INPUT
 * There is no wire to break for Tian's method. The OTA input, the pass cascode and the R_b end
-* all meet on the one net x inside the block, and the block has no port between the OTA and the
-* pass gate. v23 reaches nothing but the OTA, which compares x with it directly, so the feedback
-* factor is one and T = H / (1 - H) with H = x / v_inj. The boost branches are off here (pre low),
-* which is the settled loop.
+* meet on the one net x inside the block, and the block has no port between the OTA and the
+* pass gate. The source sits between the divider tap, which the comparator shares, and the OTA,
+* and T = H / (1 - H) with H = x / v_inj. The comparator's kick on v23 then counts as part of
+* the loop's forward path.
 Vinj v23i v23 dc 0 ac 1
-
-* GATE LOAD
-* 40 P units on vbp and 42 N units on vbn, drains held at mid-supply
-Vmid mid 0 {vdd/2}
-XLP1 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP2 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP3 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP4 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP5 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP6 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP7 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP8 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP9 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP10 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP11 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP12 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP13 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP14 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP15 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP16 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP17 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP18 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP19 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP20 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP21 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP22 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP23 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP24 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP25 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP26 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP27 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP28 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP29 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP30 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP31 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP32 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP33 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP34 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP35 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP36 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP37 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP38 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP39 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLP40 mid vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XLN1 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN2 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN3 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN4 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN5 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN6 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN7 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN8 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN9 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN10 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN11 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN12 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN13 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN14 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN15 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN16 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN17 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN18 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN19 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN20 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN21 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN22 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN23 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN24 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN25 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN26 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN27 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN28 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN29 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN30 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN31 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN32 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN33 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN34 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN35 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN36 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN37 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN38 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN39 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN40 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN41 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XLN42 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * The operating point at ff and 85 C with the schematic array stalled on the R_b string
 * without a first guess.
@@ -109,10 +50,12 @@ XLN42 mid vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .option sparse
 
 .control
-save v(x) v(v23)
+save v(x) v(v23) v(csense)
 op
 let x_minus_v23_mv = (v(x)-v(v23))*1000
+let csense_mv = v(csense)*1000
 echo "x_minus_v23_mv = $&x_minus_v23_mv"
+echo "csense_mv = $&csense_mv"
 
 * LOOP GAIN
 ac dec 40 1e3 1e10

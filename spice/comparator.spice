@@ -1,12 +1,8 @@
 .subckt comparator vdda vss en inp inn vbn trip
 
-* TAIL, 2 N UNITS ON A FILTERED VBN
-* vbn follows the bias OTA's output, and a tail that followed it would kick v23, the OTA's
-* own reference, through the pair. The RC keeps that path out of the bias loop.
-XRf vbn vbf vss rhigh w=1u l=50u b=0 ; about 68 kohm, no DC current
-XCf vbf vss cap_cmim w=12u l=12u ; 0.23 pF, pole near 10 MHz under the loop's 20 MHz crossover
-XMT1 tail vbf vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit, I_b/2
-XMT2 tail vbf vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit, I_b/2
+* TAIL, 2 N UNITS ON VBN
+XMT1 tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit, I_b/2
+XMT2 tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit, I_b/2
 XMEN common en tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; tail switch, few mV drop
 
 * INPUT PAIR
@@ -23,7 +19,7 @@ XM4 outa diode vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ; matches XM3
 * XM6 copies XM4 and its sink is one N unit, so the stage switches exactly when outa
 * stands at the diode level and adds no systematic offset.
 XM6 stage outa vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ; P unit, matches XM4
-XMS stage vbf vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit sink, I_b/2 after the trip
+XMS stage vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; N unit sink, I_b/2 after the trip
 
 * OUTPUT INVERTERS
 * The first inverter switches low to shorten the climb of stage, and the keeper closes a
@@ -54,7 +50,6 @@ Cw_en_b en_b vss 1f
 Cw_inp inp vss 2f
 Cw_inn inn vss 2f
 Cw_vbn vbn vss 2f
-Cw_vbf vbf vss 1f
 Cw_en en vss 2f
 
 .ends comparator

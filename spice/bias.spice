@@ -37,7 +37,7 @@ XMpc x x sp vss sg13_lv_nmos w=4u l=1u ng=1   $ cascode as a diode, sets the pas
 XMpass sp g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ sets VDD/3 across R_b
 XMrc vbp x sr vss sg13_lv_nmos w=4u l=1u ng=1   $ matches XMpc
 XMrep sr g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ copies I_b into the vbp diode
-XCc g vss cap_cmim w=19u l=19u   $ dominant pole, 0.54 pF, 60 degrees at slow on the drawn cell
+XCc g vss cap_cmim w=26u l=26u   $ dominant pole, 1.0 pF, 60 degrees with the comparator kicking v23
 
 * VBP DIODE, 2 P UNITS
 XMq1 vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1   $ P unit

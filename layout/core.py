@@ -569,7 +569,7 @@ BIAS = Floorplan(
         " XMgcoff XMgi_n XMga_n1 XMga_n2 XMgp_n",
         "- XMq1 XMk1 XMk2 XMq2 - XMbxp -XMpac XMpac XMpa XMpb XMpbc - XMgbpd XMgbp | XMvbpoff XMie_p XMtsw"
         " XMrsw XMri_p XMna_p1 XMna_p2 XMpi_p XMpd_p XMpdb_p | XMgsw XMgi_p XMga_p1 XMga_p2 XMgp_p XMdsw*2",
-        "XRt1-3 XRrc XRgc XRd1-5 XCrc+XCc+XCgc",
+        "XRt1-3 XRrc XRgc XRz XRd1-5 XCrc+XCc+XCgc",
     ],
     ports=["vdda", "vss", "en", "v23", "x", "div_bot", "vbp", "vbn"],
     loop=["pa", "pb", "nb", "x", "tail", "sp", "sr"],   # OTA loop, kept short

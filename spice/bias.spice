@@ -37,7 +37,10 @@ XMpc x x sp vss sg13_lv_nmos w=4u l=1u ng=1   $ cascode as a diode, sets the pas
 XMpass sp g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ sets VDD/3 across R_b
 XMrc vbp x sr vss sg13_lv_nmos w=4u l=1u ng=1   $ matches XMpc
 XMrep sr g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ copies I_b into the vbp diode
-XCc g vss cap_cmim w=26u l=26u   $ dominant pole, 1.0 pF, 60 degrees with the comparator kicking v23
+* The comparator's tail follows vbn and kicks v23 through its pair, a second path from g
+* back to the OTA. The lead zero of XRz wins that phase back without slowing the start.
+XCc gz vss cap_cmim w=19u l=19u   $ dominant pole, 0.54 pF
+XRz g gz vss rhigh w=1u l=4u b=0   $ about 6 kohm, zero near 50 MHz, margin over 65 degrees
 
 * VBP DIODE, 2 P UNITS
 XMq1 vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=1   $ P unit

@@ -36,11 +36,9 @@ Cw_vbp vbp 0 6f
 Cw_vbn vbn 0 8f
 
 * INJECTION AT THE OTA'S V23 INPUT
-* There is no wire to break for Tian's method. The OTA input, the pass cascode and the R_b end
-* meet on the one net x inside the block, and the block has no port between the OTA and the
-* pass gate. The source sits between the divider tap, which the comparator shares, and the OTA,
-* and T = H / (1 - H) with H = x / v_inj. The comparator's kick on v23 then counts as part of
-* the loop's forward path.
+* x joins the OTA input, the pass cascode and R_b inside the block, so there is no wire to
+* break for Tian's method. T = H / (1 - H) with H = x / v_inj, and the comparator's kick on
+* the shared tap counts as part of the forward path.
 Vinj v23i v23 dc 0 ac 1
 
 * The operating point at ff and 85 C with the schematic array stalled on the R_b string

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. Nothing was simulated in
 that review. A second review of the changed plan added DR16 to DR19, and a
-review of the plan and the specification added R2-1 and R2-2, a review of the changed plan after the first cut added DR20 to DR24, and a review of the changes that moved the charge switch, R_d, the divider and the reset phase added DR25 to DR30. The status
+review of the plan and the specification added R2-1 and R2-2, a review of the changed plan after the first cut added DR20 to DR24, and a review of the changes that moved the charge switch, R_d, the divider and the reset phase added DR25 to DR30. DR31 came from the loop bench with the converter's loads. The status
 column gives the state of the schematic first cut and names the run behind it.
 
 .. list-table::
@@ -105,7 +105,7 @@ column gives the state of the schematic first cut and names the run behind it.
      - The bias loop had about 48 degrees of margin, 30 to 38 with the mirror doublet.
      - serious
      - The pass-gate node is the dominant pole, sized at slow.
-     - ``bias_stability`` row at typ, slow and fast: 62.3, 61.3 and 66.8 degrees, from the closed-loop response at v23 (the loop has no wire to break for Tian's method).
+     - ``bias_stability`` row at typ, slow and fast (DR31).
    * - DR19
      - The 5-transistor OTA rests far from the pass gate level, so x moves 2 to 5 mV over supply.
      - moderate
@@ -176,3 +176,8 @@ column gives the state of the schematic first cut and names the run behind it.
      - moderate
      - Find the node that stops the idle operating point and give every disabled analog node a level on run or ring_en.
      - Run once outside CI on the schematic at slow (design notes, Idle operating point, cause). The idle state is unique, with the bias off and every node defined, and a nodeset, KLU or a 1 Tohm shunt reach it. The failure is the solver's route, with about 20 nodes set by leakage alone, and clamps on twelve of them did not cure it, so no circuit change was made. The benches keep the supply ramp, and the back-to-back bench (second conversion after 20 ns idle) still covers a start from idle. Closed without a circuit change.
+   * - DR31
+     - The comparator's tail follows vbn and kicks v23, the OTA's reference, so the loaded bias loop had 56.2 to 57.2 degrees.
+     - moderate
+     - About 6 kohm in series with the pass-gate capacitor.
+     - ``bias_stability``: 72.5, 77.6 and 67.7 degrees.

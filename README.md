@@ -34,7 +34,7 @@ A start edge sets run. The bias, divider, comparator and ring power up, the char
 
 The table is written by `make datasheet` (`haytick/datasheet.py`) from two runs. "Core extracted" is `signoff run signoff/haytick.toml`, in which rarray, bias and vco are drawn and simulated from their extracted netlists. "Schematic" is `make schematic`, the same benches with every block from its schematic and no wire estimates in the drawn cells. The comparator, delay generator and outbuf are schematics in both. signoff prints the converter rows as met or missed "on the schematic" for that reason, although the three drawn cells in them are extracted. The model rows come from the real-number model fitted at each corner on the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed logic. Corners: typ is tt, 1.2 V, 27 C. slow is ss, 1.08 V, -20 C with wcs passives. fast is ff, 1.32 V, 85 C with bcs passives. sf and fs are at 1.2 V and 27 C. slow_hot (ss, 1.08 V, 85 C, bcs passives) is the project's own corner for the start-up clock. A row that misses stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.md`) has the same table with plots.
 
-The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clone with an empty HOME (`.ci/run`, which ends in `make test`). It ended SIGNOFF OPEN for the converter and the ring, and SIGNOFF PASS for rarray and bias, with every failure on the pending list and all four planted faults caught. The schematic figures are from `make schematic` on the same commit. The commits after 9d1b3fb change only the documents, the wording of the pending list and comments in two decks. Three rows miss on the extracted core, all through the ring: the sensitivity at slow (46 codes/pF), the supply change at seven of the twelve corner and temperature cells (up to 17.1%) and the temperature change at fast (5.17%). The ring's own row (`signoff run signoff/vco.toml`) reads 4.77%, 13.5% and 1.81% at typ, slow and fast. The mismatch spread (stretch) is 2.34% at 2 pF against 1%.
+The core-extracted figures are from the CI run of commit e5c5d20 on a clean clone with an empty HOME (`.ci/run`, which ends in `make test`). It ended SIGNOFF OPEN for the converter and the ring, and SIGNOFF PASS for rarray and bias, with every failure on the pending list and all four planted faults caught. The schematic figures are from `make schematic` on the same commit. The commits after e5c5d20 change only this README, the datasheet written from these runs and the wording of the pending list. Three rows miss on the extracted core, all through the ring: the sensitivity at slow (46 codes/pF), the supply change at seven of the twelve corner and temperature cells (up to 17.1%) and the temperature change at fast (5.17%). The ring's own row (`signoff run signoff/vco.toml`) reads 4.77%, 13.5% and 1.81% at typ, slow and fast. The mismatch spread (stretch) is 2.36% at 2 pF against 1%.
 
 <!-- results: written by make datasheet (haytick/datasheet.py) from the runs named above -->
 | Row | Limit | Where | Schematic | Core extracted | From | Status |
@@ -42,19 +42,25 @@ The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clon
 | convert_typ | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | slow | 116 | 100 | transistors | met |
-| convert | at least 100, at most 4094 LSB | fast | 126 | 113 | transistors | met |
-| conversion_time | at most 1000 ns | typ | 667 | 685 | transistors | met |
-| conversion_time | at most 1000 ns | slow | 941 | 973 | transistors | met |
-| conversion_time | at most 1000 ns | fast | 442 | 455 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fast | 127 | 113 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fs | 133 | 116 | transistors | met |
+| convert | at least 100, at most 4094 LSB | sf | 128 | 113 | transistors | met |
+| conversion_time | at most 1000 ns | typ | 668 | 686 | transistors | met |
+| conversion_time | at most 1000 ns | slow | 944 | 975 | transistors | met |
+| conversion_time | at most 1000 ns | fast | 445 | 456 | transistors | met |
+| conversion_time | at most 1000 ns | fs | 667 | 683 | transistors | met |
+| conversion_time | at most 1000 ns | sf | 666 | 687 | transistors | met |
 | sensitivity | at least 50 codes/pF | typ | 61 | 53 | transistors | met |
 | sensitivity | at least 50 codes/pF | slow | 54 | 46 | transistors | missed, pending |
-| sensitivity | at least 50 codes/pF | fast | 57 | 51 | transistors | met |
+| sensitivity | at least 50 codes/pF | fast | 58 | 51 | transistors | met |
+| sensitivity | at least 50 codes/pF | fs | 61 | 53 | transistors | met |
+| sensitivity | at least 50 codes/pF | sf | 59 | 52 | transistors | met |
 | supply_change | at most 3 % | typ temp=-20 | 3.76 | 6.03 | transistors | missed, pending |
 | supply_change | at most 3 % | typ temp=85 | 1.57 | 2.68 | transistors | met |
 | supply_change | at most 3 % | slow temp=-20 | 10.4 | 11.9 | transistors | missed, pending |
 | supply_change | at most 3 % | slow temp=85 | 6.5 | 8.33 | transistors | missed, pending |
-| supply_change | at most 3 % | fast temp=-20 | 1.47 | 1.67 | transistors | met |
-| supply_change | at most 3 % | fast temp=85 | 1.56 | 0.885 | transistors | met |
+| supply_change | at most 3 % | fast temp=-20 | 2.19 | 1.67 | transistors | met |
+| supply_change | at most 3 % | fast temp=85 | 0.781 | 0 | transistors | met |
 | supply_change | at most 3 % | fs temp=-20 | 3.73 | 5.98 | transistors | missed, pending |
 | supply_change | at most 3 % | fs temp=85 | 0.769 | 1.75 | transistors | met |
 | supply_change | at most 3 % | sf temp=-20 | 3.82 | 6.09 | transistors | missed, pending |
@@ -62,20 +68,24 @@ The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clon
 | supply_change | at most 3 % | slow_hot temp=-20 | 16.2 | 17.1 | transistors | missed, pending |
 | supply_change | at most 3 % | slow_hot temp=85 | 11.8 | 13 | transistors | missed, pending |
 | temperature_change | at most 4 % | slow | 0.855 | 0.99 | transistors | met |
-| temperature_change | at most 4 % | fast | 6.15 | 5.17 | transistors | missed, pending |
-| supply_current | at most 300 uA | typ | 217 | 216 | transistors | met |
-| inl | at most 1 LSB | typ |  | 0.179 | model | met |
-| inl | at most 1 LSB | slow |  | 0.187 | model | met |
-| inl | at most 1 LSB | fast |  | 0.114 | model | met |
+| temperature_change | at most 4 % | fast | 5.38 | 5.17 | transistors | missed, pending |
+| supply_current | at most 300 uA | typ | 216 | 215 | transistors | met |
+| inl | at most 1 LSB | typ |  | 0.19 | model | met |
+| inl | at most 1 LSB | slow |  | 0.186 | model | met |
+| inl | at most 1 LSB | fast |  | 0.11 | model | met |
+| inl | at most 1 LSB | fs |  | 0.151 | model | met |
+| inl | at most 1 LSB | sf |  | 0.203 | model | met |
 | model_agreement | at most 2 % | typ |  | 0 | model | met |
 | model_agreement | at most 2 % | slow |  | 0 | model | met |
 | model_agreement | at most 2 % | fast |  | 0 | model | met |
-| bias_stability | at least 60 deg | typ | 69 | 63.6 | transistors | met |
-| bias_stability | at least 60 deg | slow | 68.6 | 62.5 | transistors | met |
-| bias_stability | at least 60 deg | fast | 72.2 | 68.3 | transistors | met |
-| bias_startup | at least 0 ns | typ | 35.4 | 40.6 | transistors | met |
-| bias_startup | at least 0 ns | slow | 69 | 80.9 | transistors | met |
-| bias_startup | at least 0 ns | fast | 15.3 | 17.2 | transistors | met |
+| model_agreement | at most 2 % | fs |  | 0 | model | met |
+| model_agreement | at most 2 % | sf |  | 0 | model | met |
+| bias_stability | at least 60 deg | typ | 78.2 | 72.5 | transistors | met |
+| bias_stability | at least 60 deg | slow | 85 | 77.6 | transistors | met |
+| bias_stability | at least 60 deg | fast | 71.1 | 67.7 | transistors | met |
+| bias_startup | at least 0 ns | typ | 35.3 | 40.4 | transistors | met |
+| bias_startup | at least 0 ns | slow | 75.7 | 97.4 | transistors | met |
+| bias_startup | at least 0 ns | fast | 12.2 | 13.7 | transistors | met |
 | logic_bench | at most 0 | typ |  | 0 | RTL | met |
 | logic_checks | at least 20 | typ |  | 40 | RTL | met |
 | logic_reset | at most 0 | typ |  | 0 | RTL | met |
@@ -86,20 +96,20 @@ The core-extracted figures are from the CI run of commit 9d1b3fb on a clean clon
 | setup_fast | at least 0 ns | typ |  | 1.17 | routed logic | met |
 | hold_fast | at least 0 ns | typ |  | 0.123 | routed logic | met |
 | route_violations | at most 0 | typ |  | 0 | routed logic | met |
-| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2797 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3914 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1837 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2805 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2798 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1937 | model | stretch, met |
-| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0234 | transistors | stretch, missed |
-| startup_clock_period | at least 2.2 ns | typ | 4.08 | 4.74 | transistors | met |
-| startup_clock_period | at least 2.2 ns | slow | 6.61 | 7.75 | transistors | met |
-| startup_clock_period | at least 2.2 ns | fast | 2.73 | 3.16 | transistors | met |
+| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2793 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3916 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1838 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2806 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2799 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1939 | model | stretch, met |
+| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0236 | transistors | stretch, missed |
+| startup_clock_period | at least 2.2 ns | typ | 4.24 | 4.86 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow | 6.7 | 7.84 | transistors | met |
+| startup_clock_period | at least 2.2 ns | fast | 2.78 | 3.24 | transistors | met |
 | startup_clock_period | at least 2.2 ns | slow_hot | 3.19 | 3.89 | transistors | met |
 <!-- end of results -->
 
-The CI run took 27 minutes 52 seconds of wall time on 8 cores, under the 30 minutes that CI aims at. The converter's configuration is the long part: 30 mismatch conversions, 36 supply steps, the model at six corners and the planted comparator fault at three. The cell configurations run beside it and took about 8 minutes. One converter run at typical (`make typ CSENSE=2p`) took 2.2 minutes on one core of a loaded machine. The design notes (Logic and simulation, CI run time) give what was changed to get there.
+The CI run took 32 minutes 38 seconds of wall time on 8 cores, over the 30 minutes that CI aims at, and the overrun stands in `signoff/pending` (ci-time). The converter's configuration is the long part: 30 mismatch conversions, 36 supply steps, the convert and sensitivity benches at five corners, the model at six corners and the planted comparator fault at three. The cell configurations run beside it. One converter run at typical (`make typ CSENSE=2p`) took 2.2 minutes on one core of a loaded machine. The design notes (Logic and simulation, CI run time) give the earlier changes that shortened it.
 
 ## Tools
 

@@ -37,19 +37,25 @@ Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml
 | convert_typ | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | typ | 131 | 115 | transistors | met |
 | convert | at least 100, at most 4094 LSB | slow | 116 | 100 | transistors | met |
-| convert | at least 100, at most 4094 LSB | fast | 126 | 113 | transistors | met |
-| conversion_time | at most 1000 ns | typ | 667 | 685 | transistors | met |
-| conversion_time | at most 1000 ns | slow | 941 | 973 | transistors | met |
-| conversion_time | at most 1000 ns | fast | 442 | 455 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fast | 127 | 113 | transistors | met |
+| convert | at least 100, at most 4094 LSB | fs | 133 | 116 | transistors | met |
+| convert | at least 100, at most 4094 LSB | sf | 128 | 113 | transistors | met |
+| conversion_time | at most 1000 ns | typ | 668 | 686 | transistors | met |
+| conversion_time | at most 1000 ns | slow | 944 | 975 | transistors | met |
+| conversion_time | at most 1000 ns | fast | 445 | 456 | transistors | met |
+| conversion_time | at most 1000 ns | fs | 667 | 683 | transistors | met |
+| conversion_time | at most 1000 ns | sf | 666 | 687 | transistors | met |
 | sensitivity | at least 50 codes/pF | typ | 61 | 53 | transistors | met |
 | sensitivity | at least 50 codes/pF | slow | 54 | 46 | transistors | missed, pending |
-| sensitivity | at least 50 codes/pF | fast | 57 | 51 | transistors | met |
+| sensitivity | at least 50 codes/pF | fast | 58 | 51 | transistors | met |
+| sensitivity | at least 50 codes/pF | fs | 61 | 53 | transistors | met |
+| sensitivity | at least 50 codes/pF | sf | 59 | 52 | transistors | met |
 | supply_change | at most 3 % | typ temp=-20 | 3.76 | 6.03 | transistors | missed, pending |
 | supply_change | at most 3 % | typ temp=85 | 1.57 | 2.68 | transistors | met |
 | supply_change | at most 3 % | slow temp=-20 | 10.4 | 11.9 | transistors | missed, pending |
 | supply_change | at most 3 % | slow temp=85 | 6.5 | 8.33 | transistors | missed, pending |
-| supply_change | at most 3 % | fast temp=-20 | 1.47 | 1.67 | transistors | met |
-| supply_change | at most 3 % | fast temp=85 | 1.56 | 0.885 | transistors | met |
+| supply_change | at most 3 % | fast temp=-20 | 2.19 | 1.67 | transistors | met |
+| supply_change | at most 3 % | fast temp=85 | 0.781 | 0 | transistors | met |
 | supply_change | at most 3 % | fs temp=-20 | 3.73 | 5.98 | transistors | missed, pending |
 | supply_change | at most 3 % | fs temp=85 | 0.769 | 1.75 | transistors | met |
 | supply_change | at most 3 % | sf temp=-20 | 3.82 | 6.09 | transistors | missed, pending |
@@ -57,20 +63,24 @@ Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml
 | supply_change | at most 3 % | slow_hot temp=-20 | 16.2 | 17.1 | transistors | missed, pending |
 | supply_change | at most 3 % | slow_hot temp=85 | 11.8 | 13 | transistors | missed, pending |
 | temperature_change | at most 4 % | slow | 0.855 | 0.99 | transistors | met |
-| temperature_change | at most 4 % | fast | 6.15 | 5.17 | transistors | missed, pending |
-| supply_current | at most 300 uA | typ | 217 | 216 | transistors | met |
-| inl | at most 1 LSB | typ |  | 0.179 | model | met |
-| inl | at most 1 LSB | slow |  | 0.187 | model | met |
-| inl | at most 1 LSB | fast |  | 0.114 | model | met |
+| temperature_change | at most 4 % | fast | 5.38 | 5.17 | transistors | missed, pending |
+| supply_current | at most 300 uA | typ | 216 | 215 | transistors | met |
+| inl | at most 1 LSB | typ |  | 0.19 | model | met |
+| inl | at most 1 LSB | slow |  | 0.186 | model | met |
+| inl | at most 1 LSB | fast |  | 0.11 | model | met |
+| inl | at most 1 LSB | fs |  | 0.151 | model | met |
+| inl | at most 1 LSB | sf |  | 0.203 | model | met |
 | model_agreement | at most 2 % | typ |  | 0 | model | met |
 | model_agreement | at most 2 % | slow |  | 0 | model | met |
 | model_agreement | at most 2 % | fast |  | 0 | model | met |
-| bias_stability | at least 60 deg | typ | 69 | 63.6 | transistors | met |
-| bias_stability | at least 60 deg | slow | 68.6 | 62.5 | transistors | met |
-| bias_stability | at least 60 deg | fast | 72.2 | 68.3 | transistors | met |
-| bias_startup | at least 0 ns | typ | 35.4 | 40.6 | transistors | met |
-| bias_startup | at least 0 ns | slow | 69 | 80.9 | transistors | met |
-| bias_startup | at least 0 ns | fast | 15.3 | 17.2 | transistors | met |
+| model_agreement | at most 2 % | fs |  | 0 | model | met |
+| model_agreement | at most 2 % | sf |  | 0 | model | met |
+| bias_stability | at least 60 deg | typ | 78.2 | 72.5 | transistors | met |
+| bias_stability | at least 60 deg | slow | 85 | 77.6 | transistors | met |
+| bias_stability | at least 60 deg | fast | 71.1 | 67.7 | transistors | met |
+| bias_startup | at least 0 ns | typ | 35.3 | 40.4 | transistors | met |
+| bias_startup | at least 0 ns | slow | 75.7 | 97.4 | transistors | met |
+| bias_startup | at least 0 ns | fast | 12.2 | 13.7 | transistors | met |
 | logic_bench | at most 0 | typ |  | 0 | RTL | met |
 | logic_checks | at least 20 | typ |  | 40 | RTL | met |
 | logic_reset | at most 0 | typ |  | 0 | RTL | met |
@@ -81,16 +91,16 @@ Each figure names its run. "Core extracted" is `signoff run signoff/haytick.toml
 | setup_fast | at least 0 ns | typ |  | 1.17 | routed logic | met |
 | hold_fast | at least 0 ns | typ |  | 0.123 | routed logic | met |
 | route_violations | at most 0 | typ |  | 0 | routed logic | met |
-| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2797 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3914 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1837 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2805 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2798 | model | stretch, met |
-| conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1937 | model | stretch, met |
-| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0234 | transistors | stretch, missed |
-| startup_clock_period | at least 2.2 ns | typ | 4.08 | 4.74 | transistors | met |
-| startup_clock_period | at least 2.2 ns | slow | 6.61 | 7.75 | transistors | met |
-| startup_clock_period | at least 2.2 ns | fast | 2.73 | 3.16 | transistors | met |
+| conversion_time_10p | at most 5000 ns (stretch) | typ |  | 2793 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow |  | 3916 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fast |  | 1838 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | fs |  | 2806 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | sf |  | 2799 | model | stretch, met |
+| conversion_time_10p | at most 5000 ns (stretch) | slow_hot |  | 1939 | model | stretch, met |
+| mismatch_spread | at most 0.01 (stretch) | typ, sigma/mean of 30 samples |  | 0.0236 | transistors | stretch, missed |
+| startup_clock_period | at least 2.2 ns | typ | 4.24 | 4.86 | transistors | met |
+| startup_clock_period | at least 2.2 ns | slow | 6.7 | 7.84 | transistors | met |
+| startup_clock_period | at least 2.2 ns | fast | 2.78 | 3.24 | transistors | met |
 | startup_clock_period | at least 2.2 ns | slow_hot | 3.19 | 3.89 | transistors | met |
 
 The drawn cells have their own sign-off, with DRC, LVS and extraction:
@@ -98,7 +108,7 @@ The drawn cells have their own sign-off, with DRC, LVS and extraction:
 | Cell | Row | typ | slow | fast | Verdict of `signoff run signoff/CELL.toml` |
 |---|---|---|---|---|---|
 | rarray | rarray_charge | 541 | 752 | 355 | SIGNOFF PASS |
-| bias | bias_stability | 63.6 | 62.5 | 68.3 | SIGNOFF PASS |
+| bias | bias_stability | 72.5 | 77.6 | 67.7 | SIGNOFF PASS |
 | vco | vco_supply | 4.77 | 13.5 | 1.81 | SIGNOFF OPEN |
 
 ## Curves

@@ -38,7 +38,7 @@ XMpass sp g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ sets VDD/3 across R_b
 XMrc vbp x sr vss sg13_lv_nmos w=4u l=1u ng=1   $ matches XMpc
 XMrep sr g vss vss sg13_lv_nmos w=4u l=2u ng=1   $ copies I_b into the vbp diode
 * The comparator's tail follows vbn and kicks v23 through its pair, a second path from g
-* back to the OTA. The lead zero of XRz wins that phase back without slowing the start.
+* back to the OTA. The lead zero of XRz wins that phase back at the same crossover.
 XCc gz vss cap_cmim w=19u l=19u   $ dominant pole, 0.54 pF
 XRz g gz vss rhigh w=1u l=4u b=0   $ about 6 kohm, zero near 50 MHz, margin over 65 degrees
 

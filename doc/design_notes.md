@@ -144,7 +144,7 @@ The loop bench first loaded vbp and vbn with 40 P and 42 N units and left the co
 
 - **Attempt 1.** The filtered tail came up over about 45 ns and drew its gate charge from v23 all through the reset phase, so the bias current overshot by 8% and settled within 1% only after the charge phase began. A 4.5 ns filter (6 um square) still cost 15 ns of the start-up margin at typ, and the comparator went back to vbn.
 - **Attempt 2.** The larger capacitor moved the crossover from about 20 to 14 MHz. The pre-charge leaves g about 120 mV low at slow_hot (ss, 1.08 V, 85 C, bcs passives), and the OTA then slews the pass gate at half the rate. The bias settled within 1% 113 ns after start there, 20.4 ns after the charge phase began, against 37.2 ns before it with 0.54 pF.
-- **Attempt 3.** The zero wins back the phase without slowing the loop. The double injection reads 71.3, 76.0 and 66.9 degrees, the bench with csense above the tap 76.2, 80.0 and 73.4 degrees, and the gain margin is 17 to 21 dB. In the converter the bias settles 13.7 ns before the charge phase at fast and 20.8 ns before it at slow_hot, the slow conversion takes 975.1 ns (973 before), and the code at 2 pF is 115, 100 and 113 at typ, slow and fast.
+- **Attempt 3.** The zero wins back the phase without slowing the loop. The double injection reads 71.3, 76.0 and 66.9 degrees, the bench with csense above the tap 76.2, 80.0 and 73.4 degrees, and the gain margin is 17 to 21 dB. In the converter the bias settles 13.7 ns before the charge phase at fast and 20.8 ns before it at slow_hot (17.2 and 37.2 ns before), the slow conversion takes 975.1 ns (973 before), and the code at 2 pF is 115, 100 and 113 at typ, slow and fast.
 - **Crossings, attempt 3.** On the drawn core (`signoff sim benches/runs.toml bias_loop --corner C`) the loop bench reads 73.9, 71.8, 74.0, 72.0, 71.7 and 74.9 degrees at sf, fs, ss_cold, ff_hot_low, ss_bcs and ff_wcs.
 
 The start-up figures are from `signoff sim signoff/haytick.toml startup --corner typ,slow,fast,slow_hot --samples 0` on each commit, except those of the old bias, which are from the CI run of commit 9d1b3fb. The double injection, the state with csense above the tap and the slow_hot figure of the old bias were run by hand on copies of the sign-off run folders, and the script that ran them is not kept in the project.
